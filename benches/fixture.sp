@@ -1,0 +1,24 @@
+* Doubler fixture: supplies behind 1 ohm, reference behind 10 kohm, trim code 8
+* Every node starts at 0 V, because ngspice can start this circuit neither from an
+* operating point nor from .ic. The supplies come up in 20 ns and en is held low
+* for 1.5 us, as a host's power-on reset would, so the compensation node is
+* pulled up to the VCO clamp before the loop starts. A deck may take en low again
+* from t_en_fall to t_en_back.
+.param t_supply=20n t_en_rise=1.5u t_en_fall=1 t_en_back=2
+
+Vvin vin_supply 0 pwl(0 0 {t_supply} {vdd})
+Rvin vin_supply vin 1
+Vvdd vdd_supply 0 pwl(0 0 {t_supply} {vdd})
+Rvdd vdd_supply vdd 1
+Vref vref_supply 0 pwl(0 0 {t_supply} {vref})
+Rref vref_supply vref 10k
+
+* Logic pins
+Ven en_source 0 pwl(0 0 {t_en_rise} 0 {t_en_rise+200p} {vdd} {t_en_fall} {vdd} {t_en_fall+200p} 0 {t_en_back} 0 {t_en_back+200p} {vdd})
+Ren en_source en 1k
+Rtrim3 vdd_supply trim3 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+Xdut vin vdd 0 vout vref en trim0 trim1 trim2 trim3 geldub

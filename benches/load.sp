@@ -1,0 +1,39 @@
+Geldub load: 0.5 mA steady state at trim code 8
+.include ../spice/geldub.spice
+.include fixture.sp
+
+* Load: 0.5 mA sink, brought in with the supply, and 10 pF
+Vprobe vout load 0
+Iload load 0 pwl(0 0 20n 0.5m)
+Cload load 0 10p
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vprobe) v(xdut.vctrl)
++ v(xdut.plate_a0) v(xdut.top_a0) v(xdut.well_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
++ i(v.xdut.vsense_a0) i(v.xdut.vsense_b0) i(v.xdut.vsense_a1) i(v.xdut.vsense_b1)
++ i(v.xdut.vsense_a2) i(v.xdut.vsense_b2) i(v.xdut.vsense_a3) i(v.xdut.vsense_b3)
+tran 1n 8u 0 0.2n uic
+
+let ivin = -i(vvin)
+let ivdd = -i(vvdd)
+let iout = i(vprobe)
+let marker = v(xdut.plate_a0)
+let top = v(xdut.top_a0)
+let well = v(xdut.well_a0)
+let gate = v(xdut.xsw0.gp_a)
+let boost = v(xdut.gn_a0)
+let vctrl = v(xdut.vctrl)
+let isw_a0 = i(v.xdut.vsense_a0)
+let isw_b0 = i(v.xdut.vsense_b0)
+let isw_a1 = i(v.xdut.vsense_a1)
+let isw_b1 = i(v.xdut.vsense_b1)
+let isw_a2 = i(v.xdut.vsense_a2)
+let isw_b2 = i(v.xdut.vsense_b2)
+let isw_a3 = i(v.xdut.vsense_a3)
+let isw_b3 = i(v.xdut.vsense_b3)
+set wr_singlescale
+set wr_vecnames
+wrdata load.txt vout iout vin ivin vdd ivdd marker top well gate boost vctrl isw_a0 isw_b0 isw_a1 isw_b1 isw_a2 isw_b2 isw_a3 isw_b3
+.endc
+.end

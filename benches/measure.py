@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""Figures of the doubler's transient benches, from the tables that the decks write with wrdata."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+NOMINAL_V = 2.0
+MARKER_LEVEL = 0.5  # share of the marker's swing
+
+# A load window whose cycle-averaged output still moves faster than this has not
+# settled, and an idle run whose output is outside the trim range is not regulating.
+DRIFT_MV_PER_US = 2.0
+REGULATING_PCT = 4.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform table
+
+def read_table(path, needed):
+    """Read an ngspice wrdata table written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names")
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numbers") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    time = table[names[0]]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table["time"] = time
+    return table
+
+
+# Primitives on piecewise-linear waveforms
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _clip(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return t, v
+
+
+def integral(time, value, start, stop):
+    t, v = _clip(time, value, start, stop)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def mean(time, value, start, stop):
+    return integral(time, value, start, stop) / (stop - start)
+
+
+def positive_integral(time, value, start, stop):
+    """Integral of max(value, 0), exact for a piecewise-linear waveform."""
+    t, v = _clip(time, value, start, stop)
+    v0, v1, dt = v[:-1], v[1:], np.diff(t)
+    both = (v0 >= 0) & (v1 >= 0)
+    area = np.where(both, 0.5 * (v0 + v1) * dt, 0.0)
+    falling = (v0 > 0) & (v1 < 0)
+    rising = (v0 < 0) & (v1 > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.where(falling | rising, v0 / (v0 - v1), 0.0)
+    area += np.where(falling, 0.5 * v0 * share * dt, 0.0)
+    area += np.where(rising, 0.5 * v1 * (1 - share) * dt, 0.0)
+    return float(np.sum(area))
+
+
+def marker_edges(table, marker, start=None, level=MARKER_LEVEL, rising=True):
+    """Edges of a logic-level marker (a bottom plate), from start on."""
+    value = table[marker]
+    swing = float(np.max(value) - np.min(value))
+    if swing <= 0:
+        raise MeasureError(f"marker {marker} never moves")
+    edges = crossings(table["time"], value, float(np.min(value)) + level * swing, rising)
+    if start is not None:
+        edges = edges[edges >= start]
+    return edges
+
+
+def whole_periods(edges, start, stop):
+    """First and last marker edge inside [start, stop], at least one period apart."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two marker edges between {start:g} and {stop:g} s")
+    return float(inside[0]), float(inside[-1])
+
+
+def cycle_averages(time, value, edges):
+    """Mean of value over each marker period: arrays of period start, period end and mean."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two marker edges")
+    starts, stops = edges[:-1], edges[1:]
+    means = np.array([mean(time, value, a, b) for a, b in zip(starts, stops)])
+    return starts, stops, means
+
+
+def drift(starts, stops, means):
+    """Slope of the cycle averages against the period centres, V/s."""
+    if len(means) < 3:
+        raise MeasureError("fewer than three cell periods to judge the drift")
+    centres = 0.5 * (starts + stops)
+    return float(np.polyfit(centres, means, 1)[0])
+
+
+def hv_stress(table):
+    """Largest gate-source or gate-drain voltage of the output and charge switches of one side."""
+    pairs = [("gate", "top"), ("gate", "vout"), ("boost", "vin"), ("boost", "top")]
+    return max(float(np.max(np.abs(table[a] - table[b]))) for a, b in pairs)
+
+
+def gate_droop(table, first, last):
+    """Well minus output-switch gate as its plate starts to fall (90 % of the swing), worst of the window."""
+    falls = marker_edges(table, "marker", first, level=0.9, rising=False)
+    falls = falls[falls <= last]
+    if len(falls) == 0:
+        raise MeasureError("the marker never falls inside the window")
+    time = table["time"]
+    return max(float(np.interp(t, time, table["well"]) - np.interp(t, time, table["gate"])) for t in falls)
+
+
+STRESS = ["gate", "top", "boost", "vout", "vin"]
+
+
+# Bench figures
+
+def load_figures(table, start, switches):
+    """Steady state at the load: output, ripple, efficiency and reverse charge over whole cell periods."""
+    time = table["time"]
+    first, last = whole_periods(marker_edges(table, "marker"), start, time[-1])
+    vout = mean(time, table["vout"], first, last)
+    edges = marker_edges(table, "marker", first)
+    slope = drift(*cycle_averages(time, table["vout"], edges[edges <= last]))
+    if abs(slope) * 1e-3 > DRIFT_MV_PER_US:
+        raise MeasureError(f"the output still moves by {slope * 1e-3:.3g} mV/us in the window")
+    _, window = _clip(time, table["vout"], first, last)
+    power_out = mean(time, table["vout"] * table["iout"], first, last)
+    power_in = mean(time, table["vin"] * table["ivin"], first, last) + mean(time, table["vdd"] * table["ivdd"], first, last)
+    if power_in <= 0:
+        raise MeasureError("no power flows into vin and vdd")
+    delivered = sum(positive_integral(time, table[name], first, last) for name in switches)
+    returned = sum(positive_integral(time, -table[name], first, last) for name in switches)
+    if delivered <= 0:
+        raise MeasureError("the output switches deliver no charge")
+    figures = {
+        "vout_v": vout,
+        "untrimmed_error_pct": 100 * (vout / NOMINAL_V - 1),
+        "ripple_mv": 1e3 * float(np.max(window) - np.min(window)),
+        "efficiency_pct": 100 * power_out / power_in,
+        "reverse_charge_pct": 100 * returned / delivered,
+        "periods": len(marker_edges(table, "marker", first)) - len(marker_edges(table, "marker", last)),
+        "window_us": 1e6 * (last - first),
+        "drift_mv_per_us": slope * 1e-3,
+    }
+    if "vctrl" in table:
+        figures["vctrl_v"] = mean(time, table["vctrl"], first, last)
+    if "well" in table and "gate" in table:
+        figures["gate_droop_v"] = gate_droop(table, first, last)
+    if all(name in table for name in STRESS):
+        figures["hv_stress_v"] = hv_stress(table)
+    return figures
+
+
+def idle_figures(table, start):
+    """Mean input current with no load, over the run from start on."""
+    time = table["time"]
+    current = mean(time, table["ivin"], start, time[-1]) + mean(time, table["ivdd"], start, time[-1])
+    figures = {"input_current_ua": 1e6 * current}
+    if "vout" in table:
+        figures["vout_v"] = mean(time, table["vout"], start, time[-1])
+        if abs(figures["vout_v"] / NOMINAL_V - 1) * 100 > REGULATING_PCT:
+            raise MeasureError(f"the output sits at {figures['vout_v']:.4g} V, out of regulation")
+    if "vctrl" in table:
+        figures["vctrl_v"] = mean(time, table["vctrl"], start, time[-1])
+    return figures
+
+
+def step_figures(table, step, band_pct=1.0, ringing_from=4e-6, ringing_to=6e-6, final_span=1e-6):
+    """Load-step recovery on the cycle-averaged output."""
+    time = table["time"]
+    starts, stops, means = cycle_averages(time, table["vout"], marker_edges(table, "marker"))
+    if stops[-1] < time[-1] - final_span:
+        raise MeasureError("the marker stops before the final span")
+    final = mean(time, table["vout"], time[-1] - final_span, time[-1])
+    after = stops > step
+    if not np.any(after):
+        raise MeasureError("no cell period ends after the step")
+    starts, stops, means = starts[after], stops[after], means[after]
+    outside = np.nonzero(np.abs(means - final) > band_pct / 100 * final)[0]
+    settle = 0.0 if len(outside) == 0 else float(stops[outside[-1]] - step)
+    droop = final - float(np.min(means))
+    rise = np.nonzero(means >= final)[0]
+    overshoot = 0.0 if len(rise) == 0 else max(0.0, float(np.max(means[rise[0]:]) - final))
+    ring = (starts >= step + ringing_from) & (stops <= step + ringing_to)
+    if np.count_nonzero(ring) < 2:
+        raise MeasureError("fewer than two cell periods in the ringing window")
+    figures = {
+        "settle_us": 1e6 * settle,
+        "overshoot_pct": 100 * overshoot / final,
+        "ringing_mv": 1e3 * float(np.max(means[ring]) - np.min(means[ring])),
+        "droop_mv": 1e3 * droop,
+        "final_v": final,
+    }
+    if all(name in table for name in STRESS):
+        figures["hv_stress_v"] = hv_stress(table)
+    if "top" in table:
+        figures["top_min_v"] = float(np.min(table["top"]))
+    return figures
+
+
+def ramp_figures(table, target, tops, final_span=1e-6):
+    """Start-up: first time the output reaches target, the lowest top plate, and the peak past the final value."""
+    time = table["time"]
+    reached = crossings(time, table["vout"], target)
+    if len(reached) == 0:
+        raise MeasureError(f"the output never reaches {target:g} V")
+    figures = {
+        "rise_us": 1e6 * float(reached[0]),
+        "top_min_v": min(float(np.min(table[name])) for name in tops),
+    }
+    if "marker" in table:
+        if time[-1] - final_span <= reached[0]:
+            raise MeasureError("the run ends before the output has settled")
+        final = mean(time, table["vout"], time[-1] - final_span, time[-1])
+        _, stops, means = cycle_averages(time, table["vout"], marker_edges(table, "marker"))
+        peak = float(np.max(means[stops > reached[0]]))
+        figures["final_v"] = final
+        figures["overshoot_pct"] = 100 * max(0.0, peak - final) / final
+    if all(name in table for name in STRESS):
+        figures["hv_stress_v"] = hv_stress(table)
+    return figures
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["load", "idle", "step", "ramp"])
+    parser.add_argument("table")
+    parser.add_argument("--from", dest="start", type=float, help="start of the measured window, s")
+    parser.add_argument("--step", type=float, help="time of the load step, s")
+    parser.add_argument("--target", type=float, default=1.96, help="start-up target, V")
+    parser.add_argument("--switches", default="", help="comma-separated switch-current columns")
+    parser.add_argument("--tops", default="", help="comma-separated top-plate columns")
+    args = parser.parse_args(argv)
+
+    switches = [name for name in args.switches.split(",") if name]
+    tops = [name for name in args.tops.split(",") if name]
+    try:
+        if args.bench == "load":
+            if args.start is None or not switches:
+                raise MeasureError("load needs --from and --switches")
+            table = read_table(args.table, ["vout", "iout", "vin", "ivin", "vdd", "ivdd", "marker"] + switches)
+            figures = load_figures(table, args.start, switches)
+        elif args.bench == "idle":
+            if args.start is None:
+                raise MeasureError("idle needs --from")
+            figures = idle_figures(read_table(args.table, ["ivin", "ivdd", "vout"]), args.start)
+        elif args.bench == "step":
+            if args.step is None:
+                raise MeasureError("step needs --step")
+            figures = step_figures(read_table(args.table, ["vout", "marker"]), args.step)
+        else:
+            if not tops:
+                raise MeasureError("ramp needs --tops")
+            figures = ramp_figures(read_table(args.table, ["vout"] + tops), args.target, tops)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"measure {args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

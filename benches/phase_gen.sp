@@ -1,0 +1,281 @@
+Phase generator at 64 MHz: phase spacing, non-overlap margins, precharge count, power
+.include ../spice/phase_gen.spice
+
+* supplies: the block alone on vdd, bench stand-ins on their own source
+Vdd vsup 0 {vdd}
+Rdd vsup vdd 1
+Vbench vbsup 0 {vdd}
+Rbench vbsup vbench 1
+
+* clk: 64 MHz bench clock through a kit inverter
+Vck ck_src 0 pulse(0 {vdd} 3n 150p 150p 7.6625n 15.625n)
+Xck clk ck_src vbench 0 sg13g2_inv_1
+
+* en: low at the start, rising at 100 ns through 1 kohm
+Ven en_src 0 pwl(0 0 100n 0 100.15n {vdd})
+Ren en_src en 1k
+
+Xpg clk en pre_on
++ drv_a0 drv_b0 pon_a0 pon_b0 non_a0 non_b0 plate_a0 plate_b0
++ drv_a1 drv_b1 pon_a1 pon_b1 non_a1 non_b1 plate_a1 plate_b1
++ drv_a2 drv_b2 pon_a2 pon_b2 non_a2 non_b2 plate_a2 plate_b2
++ drv_a3 drv_b3 pon_a3 pon_b3 non_a3 non_b3 plate_a3 plate_b3
++ vdd 0 phase_gen
+
+* precharge level shifter input (5 fF) and 30 fF of wire
+Cpre pre_on 0 35f
+
+* cap_driver stand-in: a kit buffer into 160 fF gives plate edges of about 1 ns;
+* the drv net also carries 13 fF for the driver input and wire beyond the buffer pin
+Xpla0 plate_a0 drv_a0 vbench 0 sg13g2_buf_1
+Xplb0 plate_b0 drv_b0 vbench 0 sg13g2_buf_1
+Xpla1 plate_a1 drv_a1 vbench 0 sg13g2_buf_1
+Xplb1 plate_b1 drv_b1 vbench 0 sg13g2_buf_1
+Xpla2 plate_a2 drv_a2 vbench 0 sg13g2_buf_1
+Xplb2 plate_b2 drv_b2 vbench 0 sg13g2_buf_1
+Xpla3 plate_a3 drv_a3 vbench 0 sg13g2_buf_1
+Xplb3 plate_b3 drv_b3 vbench 0 sg13g2_buf_1
+Cpla0 plate_a0 0 160f
+Cplb0 plate_b0 0 160f
+Cpla1 plate_a1 0 160f
+Cplb1 plate_b1 0 160f
+Cpla2 plate_a2 0 160f
+Cplb2 plate_b2 0 160f
+Cpla3 plate_a3 0 160f
+Cplb3 plate_b3 0 160f
+Cdra0 drv_a0 0 13f
+Cdrb0 drv_b0 0 13f
+Cdra1 drv_a1 0 13f
+Cdrb1 drv_b1 0 13f
+Cdra2 drv_a2 0 13f
+Cdrb2 drv_b2 0 13f
+Cdra3 drv_a3 0 13f
+Cdrb3 drv_b3 0 13f
+
+* switch-cell inputs: a small inverter (3 fF) and 20 fF of wire on every command
+Cpona0 pon_a0 0 23f
+Cponb0 pon_b0 0 23f
+Cnona0 non_a0 0 23f
+Cnonb0 non_b0 0 23f
+Cpona1 pon_a1 0 23f
+Cponb1 pon_b1 0 23f
+Cnona1 non_a1 0 23f
+Cnonb1 non_b1 0 23f
+Cpona2 pon_a2 0 23f
+Cponb2 pon_b2 0 23f
+Cnona2 non_a2 0 23f
+Cnonb2 non_b2 0 23f
+Cpona3 pon_a3 0 23f
+Cponb3 pon_b3 0 23f
+Cnona3 non_a3 0 23f
+Cnonb3 non_b3 0 23f
+
+.control
+set num_threads=1
+set fail = 0
+tran 0.5n 600n
+
+let vs = v(vdd)[0]
+let half = vs/2
+let high = 0.9*vs
+let low = 0.1*vs
+set vs = "$&vs"
+set half = "$&half"
+set high = "$&high"
+set low = "$&low"
+
+* Edges are counted on the sampled waves before any edge is measured, so that
+* no measurement can fail and leave an old value behind.
+set cells = ( 0 1 2 3 )
+set sides = ( a b )
+set nets = ( pon_a pon_b non_a non_b plate_a plate_b drv_a drv_b )
+foreach net $nets
+  foreach k $cells
+    let hi = v($net$k) gt $half
+    let nl = length(hi)
+    let dh = (hi[1,nl-1] - hi[0,nl-2]) * (time[1,nl-1] gt 450n)
+    let nrise = mean(dh gt 0.5) * (nl-1)
+    let nfall = mean(dh lt -0.5) * (nl-1)
+    if nrise < 2
+      echo "error: $net$k has no steady rising edges after 450 ns"
+      set fail = 1
+    end
+    if nfall < 2
+      echo "error: $net$k has no steady falling edges after 450 ns"
+      set fail = 1
+    end
+  end
+end
+
+* idle: en low, then the precharge count
+let enlow = (time gt 10n) * (time lt 99n)
+let outmax = 0
+foreach net pon_a pon_b non_a non_b drv_a drv_b
+  foreach k $cells
+    let m = vecmax(v($net$k) * enlow)
+    if m > outmax
+      let outmax = m
+    end
+  end
+end
+let premin = vecmin(v(pre_on) + vs*(1-enlow))
+echo "outputs_max_en_low_v = $&outmax"
+echo "pre_on_min_en_low_v = $&premin"
+if outmax > 0.1*vs
+  echo "error: an output is not held low while en is low"
+  set fail = 1
+end
+if premin < 0.9*vs
+  echo "error: pre_on is not held high while en is low"
+  set fail = 1
+end
+
+let hi = v(pre_on) gt $half
+let nl = length(hi)
+let nprefall = mean(((hi[1,nl-1] - hi[0,nl-2]) lt -0.5) * (time[1,nl-1] gt 100n)) * (nl-1)
+if nprefall < 1
+  echo "error: pre_on never falls"
+  set fail = 1
+end
+if $fail = 0
+meas tran ten when v(en)=$half rise=1
+meas tran tpre when v(pre_on)=$half fall=1 td=100n
+let hi = v(clk) gt $half
+let nl = length(hi)
+let tk = time[1,nl-1]
+let nedges = mean(((hi[1,nl-1] - hi[0,nl-2]) gt 0.5) * (tk gt ten) * (tk lt tpre)) * (nl-1)
+echo "pre_count_edges = $&nedges"
+if nedges < 8
+  echo "error: precharge ends before 8 rising clk edges"
+  set fail = 1
+end
+let early = (time gt 100n) * (time lt tpre)
+let preout = 0
+foreach net pon_a pon_b non_a non_b drv_a drv_b
+  foreach k $cells
+    let m = vecmax(v($net$k) * early)
+    if m > preout
+      let preout = m
+    end
+  end
+end
+echo "outputs_max_precharge_v = $&preout"
+if preout > 0.1*vs
+  echo "error: the pump moves before pre_on falls"
+  set fail = 1
+end
+
+end
+
+if $fail = 0
+* delivery instants: pon rising edges, in degrees of the cell period after pon_a0
+meas tran ta0 when v(pon_a0)=$half rise=1 td=450n
+meas tran ta0next when v(pon_a0)=$half rise=2 td=450n
+let period = ta0next - ta0
+let slotphase = vector(8)*0 - 1
+foreach side $sides
+  foreach k $cells
+    meas tran tr when v(pon_$side$k)=$half rise=1 td=450n
+    let ph = (tr - ta0)/period*360
+    let ph = ph - floor(ph/360)*360
+    let slot = floor(ph/45 + 0.5)
+    let slot = slot - floor(slot/8)*8
+    if slotphase[slot] > -1
+      echo "error: two delivery instants share the slot near $&slot x 45 degrees"
+      set fail = 1
+    end
+    let slotphase[slot] = ph
+  end
+end
+let worst = 0
+let s = 0
+while s < 8
+  let next = s + 1 - floor((s+1)/8)*8
+  let gap = slotphase[next] - slotphase[s]
+  let gap = gap - floor(gap/360)*360
+  if abs(gap-45) > worst
+    let worst = abs(gap-45)
+  end
+  let s = s + 1
+end
+let cellmhz = 1e-6/period
+echo "cell_freq_mhz = $&cellmhz"
+echo "phase_spacing_err_deg = $&worst"
+
+* non-overlap margins, worst over the four cells and both halves
+* A plate starts to move at 10 % or 90 % of vdd and has moved at 50 %.
+let mponoff = 1
+let mponon = 1
+let mnonoff = 1
+let mnonon = 1
+foreach side $sides
+  foreach k $cells
+    meas tran tcmd when v(pon_$side$k)=$half fall=1 td=450n
+    let tw = tcmd - 5n
+    meas tran tplate when v(plate_$side$k)=$high fall=1 td=$&tw
+    if tplate - tcmd < mponoff
+      let mponoff = tplate - tcmd
+    end
+    meas tran tcmd when v(pon_$side$k)=$half rise=1 td=450n
+    let tw = tcmd - 5n
+    meas tran tplate when v(plate_$side$k)=$half rise=1 td=$&tw
+    if tcmd - tplate < mponon
+      let mponon = tcmd - tplate
+    end
+    meas tran tcmd when v(non_$side$k)=$half fall=1 td=450n
+    let tw = tcmd - 5n
+    meas tran tplate when v(plate_$side$k)=$low rise=1 td=$&tw
+    if tplate - tcmd < mnonoff
+      let mnonoff = tplate - tcmd
+    end
+    meas tran tcmd when v(non_$side$k)=$half rise=1 td=450n
+    let tw = tcmd - 5n
+    meas tran tplate when v(plate_$side$k)=$half fall=1 td=$&tw
+    if tcmd - tplate < mnonon
+      let mnonon = tcmd - tplate
+    end
+  end
+end
+let mponoff = mponoff*1e9
+let mponon = mponon*1e9
+let mnonoff = mnonoff*1e9
+let mnonon = mnonon*1e9
+echo "margin_pon_off_ns = $&mponoff"
+echo "margin_pon_on_ns = $&mponon"
+echo "margin_non_off_ns = $&mnonoff"
+echo "margin_non_on_ns = $&mnonon"
+if mponoff < 0.8
+  echo "error: an output switch command falls less than 0.8 ns before its plate"
+  set fail = 1
+end
+if mnonoff < 0.8
+  echo "error: a charge switch command falls less than 0.8 ns before its plate"
+  set fail = 1
+end
+if mponon < 0
+  echo "error: an output switch command rises before its plate"
+  set fail = 1
+end
+if mnonon < 0
+  echo "error: a charge switch command rises before its plate"
+  set fail = 1
+end
+
+* plate edges of the stand-in, for reference
+meas tran tp10 when v(plate_a0)=$low rise=1 td=450n
+meas tran tp90 when v(plate_a0)=$high rise=1 td=450n
+let edge = (tp90 - tp10)*1e9
+echo "plate_rise_ns = $&edge"
+
+* power over two whole cell periods
+let tend = ta0 + 2*period
+meas tran idd avg i(vdd) from=ta0 to=tend
+let pw = -idd*$vs*1e6
+echo "power_uw = $&pw"
+end
+
+if $fail > 0
+  echo "phase_gen bench: FAILED"
+end
+.endc
+.end

@@ -1,0 +1,46 @@
+Geldub design note
+==================
+
+Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for up to 0.5 mA. Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
+
+Power stage
+-----------
+
+Each cell has two 12 pF flying capacitors (two 6 pF cap_cmim units each, 63.2 um square, under the 5625 um2 of MIM.g). While a bottom plate is low, its top plate charges to vin through an sg13_hv NMOS. While the plate is high, the top plate sits near 2 vin and an sg13_hv PMOS passes its charge to vout. The output capacitor is twenty 6 pF units (120 pF).
+
+Charge switch and gate boost
+   The charge NMOS has its bulk at vss, so at slow_cold its threshold with 1.14 V of source-bulk bias is too high for a gate taken from the other top plate. Its gate (gn) rests at vin through a small cross-coupled clamp and is kicked by a vout-level swing through a 0.35 pF boost capacitor, to about vin + vout, while its plate charges. The switch is 12 um wide (190 ohm at slow_cold), and the top plate ends its charge phase 12 mV under vin at slow_cold and 50 MHz (switch_charge bench, charge_switch_settling row).
+
+Output switch and its gate drive
+   The output PMOS is 20 um wide (340 ohm at slow_cold). Its command is the undelayed phase AND the bottom plate sensed at the cap-driver output, so it turns on only after its plate has risen and off before it falls. The switch_timing bench runs the phase generator and one full cell at a 200 MHz clock and prints both edge margins: at least 0.78 ns on the output switch and 0.69 ns on the charge switch, at fast_hot (switch_timing rows, met at every corner). The level shifters and the bulk switch run from the well node, which carries a 0.7 pF reservoir, more than ten times the switch gate and its shifter. The well follows the top plate while the switch conducts and vout while it is off, switched by the gate shifter itself.
+
+Cap drivers
+   The plate drivers are tapered inverter chains on vin. The last stage is only sized to be small beside the switch that it works against (60 ohm NMOS, 100 ohm PMOS at slow and hot), so the plate settles inside its phase without spending power on fast edges. The cap_driver bench gives 0.69 to 1.08 pJ a cycle beyond C vin^2.
+
+Precharge
+   A 160 um sg13_hv PMOS connects vin to vout while en is low and for eight VCO cycles after it rises (a 4-bit Johnson count in the phase generator), so vout is within 0.3 V of vin before the first packet. Its well is switched to the higher of vin and vout and held to vout by a weak device while off (precharge bench: 109 ohm at tt, 177 ohm at slow_cold).
+
+Loop
+----
+
+Divider
+   An rhigh string of about 2 MOhm with sixteen taps and a binary tree of transmission gates gives vfb = 0.4 vout at code 8 and 0.5 % of the output a code. The gates only see tap voltages near 0.8 V. Segments are 2 um wide, which holds every code step between 0.48 and 0.52 % under mismatch (divider bench).
+
+OTA and compensation
+   A five-transistor OTA with a long NMOS pair (2u/16u, gm about 10 uS at 1.5 uA a side) drives vctrl. Compensation is an rhigh resistor of about 78 kOhm in series with 3.75 pF to vss. Its DC gain is only 32 dB at tt and slow_cold and 24 dB at fast_hot (ota_dc bench), below the 40 dB that the trim budget assumed; the product of OTA gain and VCO gain is 13 to 25 GHz/V against a target of 20 GHz/V, so the finite-gain term of the trimmed error is still open until the model is built.
+
+VCO
+   A five-stage current-starved ring whose current a PMOS referenced to vdd sets, so a higher vctrl slows it. A Vgs/R reference caps the ceiling (190 to 300 MHz over corners at vctrl = 0), and an offset current stops the ring at 0.78 V (tt), 0.67 V (slow_cold) and 1.12 V (fast_hot). A PMOS follower clamps vctrl 0.05 to 0.16 V above the stop, so a light load parks the VCO without winding the OTA far past the stop (vco bench, vco_stops row). The rate needed at 0.5 mA is about 64 MHz at tt and 160 MHz at slow_cold.
+
+Soft start
+   When en rises, vfb is far below vref, and the OTA pulls vctrl down by its tail current times the zero resistor at once. Without help the VCO reaches its ceiling, the output passes 2.0 V at full pump current and overshoots by 8 to 10 %, and the OTA then needs microseconds to recover. The soft_start block holds a floor under vctrl: a 2.4 pF ramp, reset to vdd while en is low, falls at 0.1 to 0.23 V/us after en rises, and a wide NMOS follower keeps vctrl no lower than the ramp less one threshold. The floor starts at 0.85 V at tt, 0.71 V at slow_cold and 1.07 V at fast_hot, above each operating point, so the VCO speeds up only as fast as the output can follow, and the OTA takes over once vout passes its target (soft_start bench). The follower only sources, so it never fights the OTA when vctrl must rise.
+
+Phase generator
+   Two 2-bit Johnson counters of kit standard cells, one on each VCO edge, give the eight phases at a quarter of the VCO rate. Every state of a 2-bit Johnson counter is in its sequence, so no reset is needed for phasing; go (en and the precharge count done) holds the counters and the plates low. Each slice has a four-stage delay for the bottom-plate non-overlap and the two gated output-switch commands.
+
+Simulation
+----------
+
+Whole-circuit runs take one time step for about 1,100 PSP transistors, 684 of them in the phase generator. ngspice can start this circuit neither from an operating point nor from .ic with uic (see the design failures), so every whole-circuit run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 1.5 us. The trapezoidal method at reltol = 5e-4, and gear at 5e-4, both stopped with "timestep too small" at a clock edge within a microsecond of en; the runs use gear at reltol = 1e-4 with KLU.
+
+SIMULATION_TIMES

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Each finding below was worked as a concrete case, checked against the kit's data, and fixed in the plan before the blocks were designed. Findings DR1 to DR10 come from the first review of the plan, A1 to A3 from a second one, and S1 to S6 from the review of the soft-start change. The last column names the bench, row or run that covers the finding in this project; a row that is still open is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The output-switch command was the undelayed phase alone, so the PMOS also turned on before its bottom plate had risen. At tt, 0.5 ns of early conduction through 150 to 400 ohm sends 1 to 2 pC of a 3.9 pC packet back into the capacitor and on through the charge switch into vin.
+     - serious
+     - The command is the undelayed phase AND the bottom plate sensed high at the cap-driver output, so the switch turns on after the plate has risen and off before it falls.
+     - reverse_charge row at every corner (load bench); phase_gen bench margins at every corner; switch_timing row at slow_cold and fast_hot (both edge margins positive).
+   * - DR2
+     - With an NMOS-input OTA at a 0.8 V common mode, vctrl cannot go below about 0.55 V at fast_hot, and a VCO whose current an NMOS sets still runs near 100 MHz there. That is above the rate 0.1 mA needs, so the loop rails and vout rises to 2.2 to 2.5 V.
+     - serious
+     - The VCO current is set by a PMOS referenced to vdd. A higher vctrl slows the VCO, and the top of the OTA's swing stops it at every corner.
+     - vco bench (rate against vctrl, stop_v and clamp_v) and ota_dc bench (out_max_v) at the three corners; vctrl is printed in the load and idle benches.
+   * - DR3
+     - Cap drivers sized for edges at a tenth of a packet interval need about 30 mA into 11 pF at slow_cold. They would take 260 to 640 uW and pull efficiency to 61 % at tt and 48 % at slow_cold.
+     - serious
+     - The edge rule is dropped. The last driver stage only has to be small beside the switch it works against, so the plate settles inside its phase, and its power (8 C_drv vin^2 f) is counted at every corner.
+     - cap_driver bench (energy a cycle less C vin^2) at tt and slow_cold; efficiency rows at every corner.
+   * - DR4
+     - The level shifters draw from the well node, which floats while the top plate and vout are within a threshold of each other. Charging a 35 fF gate from a well of similar capacitance pulls the well down and leaves the switch partly on when its plate falls.
+     - serious
+     - Each well node has a reservoir capacitor of at least ten times the output switch's gate capacitance, counted in the MIM budget.
+     - switch_charge bench (gate_droop_v) at every corner; the load bench prints well, gate and top plate of one switch.
+   * - DR5
+     - The charge NMOS has its bulk at vss. At slow_cold its threshold with 1.14 V of source-bulk bias is about 1.09 V, so a gate taken from the other top plate stalls the plate 0.1 to 0.19 V below vin and the pump cannot give 0.5 mA. A gate boosted to 3 vin would put 3.5 V across the oxide at fast_hot.
+     - serious
+     - Each charge-switch gate rests at vin and is kicked by a vout-level swing through a boost capacitor to about vin + vout while its plate charges. Every hv gate-source and gate-drain voltage stays at or below 3.3 V.
+     - switch_charge bench at slow_cold (top_charge_end_mv within 30 mV of vin) and hv_stress_v at every corner.
+   * - DR6
+     - When en rises with vout near 0, the first packet pulls a top plate to about vout and the falling bottom plate then drives it to about -1.1 V, forward-biasing N+ junctions into the substrate for several packets. A shorted output has no current limit.
+     - serious
+     - vout is precharged to within 0.3 V of vin before the first packet (the precharge switch is on while en is low and for eight VCO cycles after it rises), and the VCO ceiling is capped, which bounds the short-circuit current.
+     - precharge bench; ramp bench prints the lowest top plate; en-toggle run (recorded in the design note).
+   * - DR7
+     - The trim is picked at 27 C and 1.2 V, where the VCO runs near 64 MHz, while slow_cold needs about 160 MHz. With a 34 dB OTA and 300 to 600 MHz/V, vctrl moves by 0.33 to 0.67 V, which is -0.8 to -1.7 % at the output, and -1.9 % with the trim residue.
+     - serious
+     - The trimmed-error budget is 0.25 % residue, 0.75 % finite loop gain and 0.5 % offset and ratio drift. OTA gain times VCO gain is at least 20 GHz/V at each corner's operating point.
+     - The model bench with 30 samples at every corner prints the finite-gain term. The model is not built yet (pending).
+   * - DR8
+     - At 0.5 mA the pump's output pole (0.9 to 2.4 MHz) sits at or above the planned crossover, so the crossover at slow_cold drops to 0.07 to 0.16 MHz and settling takes over 5 us, while at fast_hot and 0.1 mA the phase margin falls to 37 to 42 degrees.
+     - serious
+     - Compensation is designed on the full plant over corners and loads (0.1, 0.3 and 0.5 mA): crossover of at least 0.3 MHz at slow_cold and 0.5 mA, and at least 45 degrees at fast_hot and 0.1 mA.
+     - Step bench at every corner. The model's phase margin over the load grid is not built yet (pending).
+   * - DR9
+     - At slow_cold the ring runs near 320 MHz, so an 8 us whole-circuit run holds over 25,000 ring transitions and takes 8 to 25 CPU minutes, and the start-up run 11 to 37 minutes, against the 30-minute limit of a bench.
+     - serious
+     - The VCO runs at four times the cell rate, its ceiling is capped, steady-state runs start from .ic and last at most 4 us, and every heavy bench sets minutes. A 0.5 us slice was timed at each corner before the windows were chosen.
+     - Slice timings in the design note; the wall time of the whole CI run in the README.
+   * - DR10
+     - Adding compensation, well reservoirs and boost capacitors to 96 pF of flying and 120 pF of output capacitance would put the MIM total at 98 to 103 % of the kit's recommended maximum for a chip (MIM.gR).
+     - minor
+     - Every cap_cmim counts in one MIM budget of at most 157,000 um2.
+     - tests/test_mim_budget.py sums the cap_cmim area of the netlist.
+   * - A1
+     - The pump is sized at slow_cold, but slow devices are weaker still at 125 C. At ss, 125 C, 1.14 V and 0.5 mA the headroom of 0.28 V allows at most 560 ohm, while switch resistance rises 1.7 to 2 times from -40 to 125 C, so the output could sag to 1.91 to 1.96 V with every corner passing.
+     - serious
+     - The crossing is held as a project row of the load bench (slow devices, 1.14 V, 125 C). The switch_charge bench at that point gives 2004 ohm a cell at 50 MHz, against 1457 ohm at slow_cold.
+     - output_slow_hot row (load bench at slow_cold with the temperature at 125 C).
+   * - A2
+     - When the load is removed, vout overshoots, vctrl rises and the VCO stops. Reapplying 0.5 mA then needs vctrl to fall by about 0.5 V through a slow OTA, and vout could fall below vin, so the first packets would pull top plates below ground.
+     - serious
+     - The VCO clamp holds vctrl 0.05 to 0.16 V above the stop point at every corner (vco bench), so vctrl has only that far to fall, and a drop through the 78 kohm zero resistor of 0.16 to 0.27 V is immediate.
+     - restep_top_plate row (restep bench at slow_cold, where vctrl has the furthest to go) and the vco_stops row.
+   * - A3
+     - The start-up run stopped at 1.96 V, just before the saturated loop overshoots. With vctrl at its lower limit the VCO runs at its ceiling, the pump still gives about 2 mA at 2.0 V, and the output would head for about 2.5 V.
+     - serious
+     - Confirmed on the schematic at tt: 2.16 V (+8 %) in the ramp bench, and 2.21 V when en was released 20 ns after the supplies. A soft-start floor under vctrl (spice/soft_start.spice) now falls at 0.12 to 0.25 V/us from above the operating point after en rises, so the VCO speeds up no faster than the output can follow.
+     - startup_overshoot row (ramp bench run on 6 us past en) at every corner.
+   * - S1
+     - The soft start was first planned as a floor under the compensation node. The reviewer worked out that the VCO's en-low pull-up already parks that node at the clamp, so the floor would never act in the ramp bench.
+     - serious
+     - The ramp bench at tt overshot by 8 % even so, because vctrl falls below the compensation node by the OTA current times the zero resistor. The floor now acts on vctrl itself.
+     - soft_start bench (floor start and fall rate at every corner); startup_overshoot row.
+   * - S2
+     - A floor under the compensation node leaves vctrl 0.16 to 0.27 V lower, so the VCO would still start at 150 to 240 MHz against 64 MHz needed at tt.
+     - serious
+     - Floor moved to vctrl. The follower is wide, so its Vgs stays near threshold and the floor starts at 0.85 V at tt and 1.07 V at fast_hot, above each operating point.
+     - soft_start bench; startup_overshoot row.
+   * - S3
+     - A load run measured 2.5 us after start-up could catch the output still moving by 10 to 14 mV/us, and the figures (and the 10 mV model agreement) would be taken on a moving output.
+     - serious
+     - The load measurement refuses a window whose cycle-averaged output moves by more than 2 mV/us, and prints the drift. The windows are placed from measured start-up times.
+     - tests/test_measure.py (drift known answer, rising and falling outputs refused); load bench.
+   * - S4
+     - From a start that overshoots, the idle bench would measure a stopped pump while the divider slowly discharges the output.
+     - serious
+     - The idle measurement refuses a run whose output is more than 4 % from 2.0 V, and the soft start removes the overshoot.
+     - tests/test_measure.py (high and low outputs refused); idle bench.
+   * - S5
+     - The restep run and the end of the ramp run were not defined.
+     - minor
+     - The restep bench removes 0.5 mA and reapplies it after the VCO has parked. The ramp bench stops 6 us after en and takes the final value over its last microsecond.
+     - restep and ramp benches.
+   * - S6
+     - The step bench became the longest run, and the plan's CPU statement was out of date.
+     - minor
+     - Run times of every whole-circuit bench are recorded in the design note and the CI wall time in the README.
+     - Design note, simulation section.

@@ -1,0 +1,29 @@
+* ota: five-transistor error amplifier, NMOS pair, PMOS mirror load
+
+.subckt ota inp inn out nbias vdd vss
+
+* input pair, two fingers each for a common-centroid layout
+* Long L sets gm near 10 uS at 1.5 uA a side. The pair's Vgs of about 0.45 V
+* keeps the tail node near 0.3 V, so out can still pull down to 0.3 to 0.4 V.
+XM1 mirror inp tail vss sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u ps=3.36u
+XM2 out inn tail vss sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u ps=3.36u
+
+* mirror load
+* Its gm stays close to the pair's, so the load adds little to the offset, and
+* the mirror node pole sits near 30 MHz.
+XM3 mirror mirror vdd vdd sg13_lv_pmos w=3u l=4u ng=2 ad=0.57p as=1.02p pd=0.76u ps=4.36u
+XM4 out mirror vdd vdd sg13_lv_pmos w=3u l=4u ng=2 ad=0.57p as=1.02p pd=0.76u ps=4.36u
+
+* tail, same device as the bias diode
+* Its drain sits below its saturation voltage at tt, so it works partly in
+* triode and limits the tail to 2 to 3.5 uA over the corners.
+XM5 tail nbias vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire loads
+Cw_tail tail vss 2f
+Cw_mirror mirror vss 3f
+Cw_out out vss 20f
+Cw_inp inp vss 10f
+Cw_inn inn vss 10f
+
+.ends ota

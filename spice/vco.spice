@@ -1,0 +1,100 @@
+* vco: current-starved five-stage ring, rate falls as vctrl rises
+.subckt vco vctrl en clk nbias vdd vss
+
+* enable inverter
+XENP en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum inverter, four small gates
+XENN en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum inverter
+
+* clamp reference: two PMOS drops below vdd
+XREP1 rep_mid rep_mid vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; near the control PMOS current density at the stop
+XREP2 clamp_gate clamp_gate rep_mid vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; second drop, same as XREP1
+XREPN clamp_gate nbias vss vss sg13_lv_nmos w=0.15u l=30u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; 1/17 of the 1u/12u bias diode, 0.19 uA at tt
+
+* limit reference: Vgs/R cell
+XFEED ref_drain rep_mid vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; half the replica current
+XREF ref_drain ref_res vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; weak inversion, its Vgs falls with temperature as fast as rhigh
+XFOL lim_gate ref_drain ref_res vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; follower that closes the loop around XREF
+XRREF ref_res vss vss rhigh w=0.5u l=150u ; Vgs/R, 0.45 uA at tt
+XLIMD lim_gate lim_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit diode of the limit mirror
+
+* control branch
+XCSW ctl_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; enable switch, a few mV at 3 uA
+XLIM ctl_lim lim_gate ctl_top vdd sg13_lv_pmos w=10u l=1u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u ; ten units of XLIMD, ceiling about 230 MHz at ff 125 C
+XRDEG ctl_lim ctl_src vss rppd w=0.5u l=255u ; 135 kohm sets the gain near 550 MHz/V, rppd keeps slow_cold fast at 0.35 V
+XCTL nstarve vctrl ctl_src vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u ; wide so XRDEG sets the gain and 0.8 V Vgs at ss -40 C is enough
+XNDIO nstarve nstarve vss vss sg13_lv_nmos w=0.25u l=0.5u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u ; half of XNT1, stage current twice the control current
+XOFF nstarve nbias vss vss sg13_lv_nmos w=0.15u l=7.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; 1/4 of the 1u/12u bias diode subtracted, stops the ring 0.2 V below vdd at ff 125 C
+XNOFF nstarve en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds the NMOS starve gates low with en low
+XPMIR pstarve nstarve vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; half of XNDIO, keeps the PMOS branch cheap
+XPDIO pstarve pstarve vdd vdd sg13_lv_pmos w=0.25u l=0.5u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u ; quarter of XPT1, both stage sides carry the same current
+XPOFF pstarve en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds the PMOS starve gates high with en low
+
+* vctrl pull-up (en low) and clamp
+XPULL vctrl en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 8 to 18 uA, more than the OTA can sink
+XCLAMP vss clamp_gate vctrl vdd sg13_lv_pmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u ; 2 uA 50 to 120 mV above the stop, 10 uA some 70 mV higher
+
+* ring
+* Near the stop the starve devices leak tens of nA at ff 125 C, which would
+* keep the ring crawling at several MHz. XKEEP holds ring1 up until the stage
+* current exceeds it, so the rate still falls linearly to zero and the ring
+* parks in the same state as with en low.
+XPT1 ptail1 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; PMOS starve, 3 uA at the ceiling with little Vds
+XP1 ring1 ring5 ptail1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small switch, keeps node capacitance and power low
+XN1 ring1 ring5 ntail1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum switch
+XNT1 ntail1 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; NMOS starve, twice XNDIO
+XH1 ring1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring1 high with en low
+XKEEP ring1 rep_mid vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 50 nA at tt, 120 nA at ff 125 C, above the starve leakage
+
+XPT2 ptail2 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XP2 ring2 ring1 ptail2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
+XN2 ring2 ring1 ntail2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
+XNT2 ntail2 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XH2 ring2 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring2 low with en low
+
+XPT3 ptail3 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XP3 ring3 ring2 ptail3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
+XN3 ring3 ring2 ntail3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
+XNT3 ntail3 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XH3 ring3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring3 high with en low
+
+XPT4 ptail4 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XP4 ring4 ring3 ptail4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
+XN4 ring4 ring3 ntail4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
+XNT4 ntail4 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XH4 ring4 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring4 low with en low
+
+XPT5 ptail5 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XP5 ring5 ring4 ptail5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
+XN5 ring5 ring4 ntail5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
+XNT5 ntail5 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XH5 ring5 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring5 high with en low
+
+* output buffer
+* The first stage is a copy of a ring stage, so ring5 sees the same load as
+* the other nodes and the slow edges cost no more than the starve current.
+XBPT buf_ptail pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XBP buf1 ring5 buf_ptail vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
+XBN buf1 ring5 buf_ntail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
+XBNT buf_ntail nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XGPA buf2 buf1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; long NAND, limits crowbar current on the slow buf1 edges
+XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
+XGNA buf2 buf1 nand_mid vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
+XGNB nand_mid en vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
+XOP clk buf2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; 40 fF in about 250 ps
+XON clk buf2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; 40 fF in about 250 ps
+
+* wire loads
+Cw1 ring1 vss 1f ; local ring net
+Cw2 ring2 vss 1f ; local ring net
+Cw3 ring3 vss 1f ; local ring net
+Cw4 ring4 vss 1f ; local ring net
+Cw5 ring5 vss 1f ; local ring net
+Cw6 buf1 vss 1f ; local net
+Cw7 nstarve vss 3f ; runs along the ring
+Cw8 pstarve vss 3f ; runs along the ring
+Cw9 lim_gate vss 2f ; local bias net
+Cw10 clamp_gate vss 3f ; local bias net
+Cw11 vctrl vss 20f ; leaves the block to the OTA
+Cw12 en vss 5f ; spreads over the block
+Cw13 nbias vss 20f ; comes from the bias block
+.ends vco

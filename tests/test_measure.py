@@ -1,0 +1,270 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+PERIOD = 62.5e-9
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def square(time, period, high=1.2, delay=0.0):
+    return np.where(((time - delay) % period) < period / 2, high, 0.0)
+
+
+def load_columns(time, switch_a, switch_b):
+    return {
+        "time": time,
+        "vout": 2.01 + 0.005 * np.sin(2 * np.pi * time / PERIOD),
+        "iout": np.full_like(time, 0.5e-3),
+        "vin": np.full_like(time, 1.2),
+        "ivin": np.full_like(time, 1.1e-3),
+        "vdd": np.full_like(time, 1.2),
+        "ivdd": np.full_like(time, 0.1e-3),
+        "marker": square(time, PERIOD, delay=PERIOD / 4),
+        "isw0": switch_a,
+        "isw1": switch_b,
+    }
+
+
+# Load bench
+
+def test_load_known_answer(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 40 * 400 + 1)
+    phase = (time % PERIOD) / PERIOD
+    # 1 mA forward for 40 % of each period, 0.1 mA back for 10 %
+    switch = np.where(phase < 0.4, 1e-3, np.where(phase < 0.5, -0.1e-3, 0.0))
+    table = measure.read_table(write_table(tmp_path / "load.txt", load_columns(time, switch, switch)), [])
+    figures = measure.load_figures(table, 10 * PERIOD, ["isw0", "isw1"])
+    assert figures["vout_v"] == pytest.approx(2.01, abs=1e-5)
+    assert figures["untrimmed_error_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 2.01 * 0.5 / (1.2 * 1.2), rel=1e-4)
+    # the square currents are sampled, so their edges ramp over one row
+    assert figures["reverse_charge_pct"] == pytest.approx(100 * 0.1 * 0.1 / (1.0 * 0.4), rel=2e-2)
+    assert figures["periods"] == 29
+
+
+def test_load_reverse_charge_sums_unequal_switches_either_order(tmp_path):
+    time = np.linspace(0, 20 * PERIOD, 20 * 400 + 1)
+    phase = (time % PERIOD) / PERIOD
+    clean = np.where(phase < 0.5, 1e-3, 0.0)
+    leaky = np.where(phase < 0.5, 1e-3, -0.2e-3)
+    results = []
+    for order in [(clean, leaky), (leaky, clean)]:
+        table = measure.read_table(write_table(tmp_path / "load.txt", load_columns(time, *order)), [])
+        results.append(measure.load_figures(table, 5 * PERIOD, ["isw0", "isw1"])["reverse_charge_pct"])
+    assert results[0] == pytest.approx(results[1], rel=1e-9)
+    assert results[0] == pytest.approx(100 * 0.2 * 0.5 / (2 * 0.5), rel=2e-2)
+
+
+def test_load_ripple_takes_the_largest_swing_wherever_it_is(tmp_path):
+    time = np.linspace(0, 20 * PERIOD, 20 * 400 + 1)
+    columns = load_columns(time, np.full_like(time, 1e-3), np.full_like(time, 1e-3))
+    early = (time > 6 * PERIOD) & (time < 6.2 * PERIOD)
+    late = (time > 16 * PERIOD) & (time < 16.2 * PERIOD)
+    for high, low in [(early, late), (late, early)]:
+        columns["vout"] = 2.0 + 0.012 * high - 0.008 * low
+        table = measure.read_table(write_table(tmp_path / "load.txt", columns), [])
+        assert measure.load_figures(table, 5 * PERIOD, ["isw0", "isw1"])["ripple_mv"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_positive_integral_is_exact_across_a_zero_crossing():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([1.0, -1.0, -1.0])
+    assert measure.positive_integral(time, value, 0.0, 2.0) == pytest.approx(0.25)
+    assert measure.positive_integral(time, -value, 0.0, 2.0) == pytest.approx(1.25)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, time, 0.5, 1.5)
+
+
+# Step bench
+
+def step_columns(time, response):
+    return {"time": time, "vout": response, "marker": square(time, PERIOD)}
+
+
+def bump(time, centre, height, width=0.3e-6):
+    return height * np.exp(-(((time - centre) / width) ** 2))
+
+
+def test_step_known_answer(tmp_path):
+    time = np.linspace(0, 7e-6, 7 * 16000 + 1)
+    step = 1e-6
+    # 100 mV droop at 1.3 us, then 30 mV of overshoot at 2.5 us
+    response = 2.0 - bump(time, 1.3e-6, 0.1) + bump(time, 2.5e-6, 0.03)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
+    figures = measure.step_figures(table, step)
+    assert figures["final_v"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["droop_mv"] == pytest.approx(100, rel=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(1.5, rel=0.02)
+    # the overshoot falls back into the 20 mV band at 2.5 + 0.3 * sqrt(ln 1.5) us
+    assert figures["settle_us"] == pytest.approx(1.5 + 0.3 * math.sqrt(math.log(1.5)), abs=0.07)
+    assert figures["ringing_mv"] < 0.1
+
+
+def test_step_ringing_is_seen_in_the_late_window(tmp_path):
+    time = np.linspace(0, 7e-6, 7 * 16000 + 1)
+    response = 2.0 + 0.003 * np.sin(2 * np.pi * time / 1e-6) * (time > 5e-6) * (time < 6.5e-6)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
+    assert measure.step_figures(table, 1e-6)["ringing_mv"] == pytest.approx(6.0, rel=0.05)
+
+
+def test_step_overshoot_picks_the_larger_of_two_peaks_in_either_order(tmp_path):
+    time = np.linspace(0, 7e-6, 7 * 16000 + 1)
+    dip = bump(time, 1.3e-6, 0.05)
+    for first, second in [(0.01, 0.04), (0.04, 0.01)]:
+        response = 2.0 - dip + bump(time, 2.5e-6, first) + bump(time, 3.5e-6, second)
+        table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
+        assert measure.step_figures(table, 1e-6)["overshoot_pct"] == pytest.approx(2.0, rel=0.02)
+
+
+# Ramp and idle benches
+
+def test_ramp_known_answer_and_lowest_top_in_either_order(tmp_path):
+    time = np.linspace(0, 30e-6, 3001)
+    vout = np.clip(time / 10e-6, 0, 1) * 1.2 + np.clip((time - 12e-6) / 5e-6, 0, 1) * 0.8
+    high = 1.2 + 0 * time
+    low = 1.2 - 0.25 * ((time > 13e-6) & (time < 14e-6))
+    for top_a, top_b in [(high, low), (low, high)]:
+        columns = {"time": time, "vout": vout, "top_a": top_a, "top_b": top_b}
+        table = measure.read_table(write_table(tmp_path / "ramp.txt", columns), [])
+        figures = measure.ramp_figures(table, 1.96, ["top_a", "top_b"])
+        assert figures["rise_us"] == pytest.approx(12 + 5 * 0.76 / 0.8, abs=0.02)
+        assert figures["top_min_v"] == pytest.approx(0.95, abs=1e-9)
+
+
+def test_idle_known_answer(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    columns = {"time": time, "ivin": 20e-6 + 10e-6 * np.sin(2e6 * np.pi * time), "ivdd": np.full_like(time, 15e-6)}
+    table = measure.read_table(write_table(tmp_path / "idle.txt", columns), [])
+    assert measure.idle_figures(table, 5e-6)["input_current_ua"] == pytest.approx(35.0, rel=1e-3)
+
+
+def test_load_drift_known_answer_and_a_moving_output_is_refused(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 40 * 400 + 1)
+    switch = np.where((time % PERIOD) / PERIOD < 0.5, 1e-3, 0.0)
+    columns = load_columns(time, switch, switch)
+    columns["vout"] = columns["vout"] + 1.5e3 * (time - time[-1])  # rising 1.5 mV/us
+    table = measure.read_table(write_table(tmp_path / "load.txt", columns), [])
+    assert measure.load_figures(table, 10 * PERIOD, ["isw0", "isw1"])["drift_mv_per_us"] == pytest.approx(1.5, rel=1e-2)
+    for slope in (4e3, -4e3):
+        columns["vout"] = 2.01 + slope * (time - time[-1])
+        table = measure.read_table(write_table(tmp_path / "load.txt", columns), [])
+        with pytest.raises(measure.MeasureError, match="still moves"):
+            measure.load_figures(table, 10 * PERIOD, ["isw0", "isw1"])
+
+
+@pytest.mark.parametrize("level", [1.9, 2.1])
+def test_idle_out_of_regulation_is_refused(tmp_path, level):
+    time = np.linspace(0, 10e-6, 1001)
+    columns = {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5), "vout": np.full_like(time, level)}
+    table = measure.read_table(write_table(tmp_path / "idle.txt", columns), [])
+    with pytest.raises(measure.MeasureError, match="out of regulation"):
+        measure.idle_figures(table, 5e-6)
+
+
+# Bad input
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["idle", str(tmp_path / "none.txt"), "--from", "1e-6"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": time})
+    assert measure.main(["idle", str(path), "--from", "0"]) == 1
+
+
+@pytest.mark.parametrize("garble", ["text", "short", "nan", "backwards", "empty"])
+def test_garbled_table_fails(tmp_path, garble):
+    path = tmp_path / "idle.txt"
+    lines = ["time ivin ivdd", "0 1e-6 1e-6", "1e-6 1e-6 1e-6", "2e-6 1e-6 1e-6"]
+    if garble == "text":
+        lines[2] = "1e-6 lots 1e-6"
+    elif garble == "short":
+        lines[2] = "1e-6 1e-6"
+    elif garble == "nan":
+        lines[2] = "1e-6 nan 1e-6"
+    elif garble == "backwards":
+        lines[3] = "0.5e-6 1e-6 1e-6"
+    else:
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["idle", str(path), "--from", "0"]) == 1
+
+
+def test_load_without_marker_edges_fails(tmp_path):
+    time = np.linspace(0, 20 * PERIOD, 2001)
+    columns = load_columns(time, np.full_like(time, 1e-3), np.full_like(time, 1e-3))
+    columns["marker"] = np.full_like(time, 1.2)
+    path = write_table(tmp_path / "load.txt", columns)
+    assert measure.main(["load", str(path), "--from", "0", "--switches", "isw0,isw1"]) == 1
+
+
+def test_cli_prints_figures(tmp_path, capsys):
+    time = np.linspace(0, 10e-6, 1001)
+    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
+                                               "vout": np.full_like(time, 2.0)})
+    assert measure.main(["idle", str(path), "--from", "1e-6"]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["input_current_ua = 30", "vout_v = 2"]
+
+
+# Stress and gate droop
+
+def test_hv_stress_takes_the_largest_pair_in_either_place():
+    time = np.linspace(0, 1e-6, 101)
+    flat = np.full_like(time, 1.2)
+    for boost_peak, gate_low in [(3.1, 0.0), (2.0, -0.9)]:
+        table = {"time": time, "vin": flat, "vout": flat + 0.8, "top": flat * 2,
+                 "gate": np.where(time > 0.5e-6, gate_low, 2.4), "boost": np.where(time < 0.2e-6, boost_peak, 1.2)}
+        expected = max(boost_peak - 1.2, 2.4 - gate_low, boost_peak - 2.4)
+        assert measure.hv_stress(table) == pytest.approx(expected)
+
+
+def test_gate_droop_at_the_worst_plate_fall_in_either_order():
+    time = np.linspace(0, 10 * PERIOD, 10 * 400 + 1)
+    marker = square(time, PERIOD)
+    well = np.full_like(time, 2.4)
+    for early, late in [(0.15, 0.05), (0.05, 0.15)]:
+        gate = well - np.where(time < 5 * PERIOD, early, late)
+        table = {"time": time, "marker": marker, "well": well, "gate": gate}
+        assert measure.gate_droop(table, 0, time[-1]) == pytest.approx(0.15, abs=1e-6)
+
+
+def test_ramp_overshoot_against_the_settled_output(tmp_path):
+    time = np.linspace(0, 20e-6, 20 * 16000 + 1)
+    vout = np.clip(time / 10e-6, 0, 1) * 1.2 + np.clip((time - 11e-6) / 1e-6, 0, 1) * 0.8
+    vout = vout + bump(time, 13e-6, 0.04, width=0.5e-6)
+    columns = {"time": time, "vout": vout, "top": np.full_like(time, 1.2), "marker": square(time, PERIOD)}
+    table = measure.read_table(write_table(tmp_path / "ramp.txt", columns), [])
+    figures = measure.ramp_figures(table, 1.96, ["top"])
+    assert figures["final_v"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["overshoot_pct"] == pytest.approx(2.0, rel=0.02)
+    assert figures["rise_us"] == pytest.approx(11.95, abs=0.02)
+
+
+def test_ramp_that_ends_at_its_crossing_cannot_give_an_overshoot(tmp_path):
+    time = np.linspace(0, 12e-6, 12001)
+    columns = {"time": time, "vout": time / 12e-6 * 1.97, "top": np.full_like(time, 1.2), "marker": square(time, PERIOD)}
+    table = measure.read_table(write_table(tmp_path / "ramp.txt", columns), [])
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_figures(table, 1.96, ["top"])
