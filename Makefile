@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top sim test unit signoff pending clean
+.PHONY: all top sim test unit signoff pending heavy clean
 
 all: top
 
@@ -17,6 +17,19 @@ spice/geldub.spice: spice/make_top.py
 # The doubler at typical, with its figures
 sim: top
 	$(SIGNOFF) sim signoff/geldub.toml load --corner tt
+
+# Whole-circuit benches at every corner, without the CI time budget. They run
+# for hours, so CI takes them only as far as each bench's minutes allow.
+HEAVY ?= load idle step ramp restep en_toggle
+CORNERS ?= tt slow_cold fast_hot
+PATIENCE ?= 60
+JOBS ?= 8
+
+heavy: top
+	@mkdir -p build
+	@printf 'include = "signoff/geldub.toml"\npatience = $(PATIENCE)\n' > build/heavy.toml
+	@for bench in $(HEAVY); do for corner in $(CORNERS); do echo $$bench $$corner; done; done | \
+		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim build/heavy.toml $$0 --corner $$1 --out build/heavy/$$0-$$1 > build/heavy-$$0-$$1.log 2>&1; tail -n 3 build/heavy-$$0-$$1.log'
 
 unit:
 	$(PYTHON) -m pytest -q tests

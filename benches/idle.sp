@@ -8,7 +8,7 @@ Cload vout 0 10p
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vvdd) v(xdut.vctrl)
-tran 1n 5u 0 0.2n uic
+tran 1n 8u 0 0.2n uic
 let ivin = -i(vvin)
 let ivdd = -i(vvdd)
 let vctrl = v(xdut.vctrl)

@@ -270,11 +270,21 @@ def ramp_figures(table, target, tops, final_span=1e-6):
 
 # Command line
 
+def window_start(table, args):
+    """Start of the measured window, given outright or as a length before the end of the run."""
+    if args.start is not None:
+        return args.start
+    if args.last <= 0:
+        raise MeasureError("--last must be positive")
+    return float(table["time"][-1]) - args.last
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["load", "idle", "step", "ramp"])
     parser.add_argument("table")
     parser.add_argument("--from", dest="start", type=float, help="start of the measured window, s")
+    parser.add_argument("--last", type=float, help="length of the measured window at the end of the run, s")
     parser.add_argument("--step", type=float, help="time of the load step, s")
     parser.add_argument("--target", type=float, default=1.96, help="start-up target, V")
     parser.add_argument("--switches", default="", help="comma-separated switch-current columns")
@@ -284,15 +294,16 @@ def main(argv=None):
     switches = [name for name in args.switches.split(",") if name]
     tops = [name for name in args.tops.split(",") if name]
     try:
+        if (args.start is None) == (args.last is None) and args.bench in ("load", "idle"):
+            raise MeasureError(f"{args.bench} needs one of --from and --last")
         if args.bench == "load":
-            if args.start is None or not switches:
-                raise MeasureError("load needs --from and --switches")
+            if not switches:
+                raise MeasureError("load needs --switches")
             table = read_table(args.table, ["vout", "iout", "vin", "ivin", "vdd", "ivdd", "marker"] + switches)
-            figures = load_figures(table, args.start, switches)
+            figures = load_figures(table, window_start(table, args), switches)
         elif args.bench == "idle":
-            if args.start is None:
-                raise MeasureError("idle needs --from")
-            figures = idle_figures(read_table(args.table, ["ivin", "ivdd", "vout"]), args.start)
+            table = read_table(args.table, ["ivin", "ivdd", "vout"])
+            figures = idle_figures(table, window_start(table, args))
         elif args.bench == "step":
             if args.step is None:
                 raise MeasureError("step needs --step")

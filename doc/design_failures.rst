@@ -54,6 +54,9 @@ Start from .ic with uic
 Start-up overshoot with a short en-low time
    With en released 20 ns after the supplies, the compensation node was still near 0 V. The VCO started at its ceiling, the output reached 2.21 V (+10 %), and the OTA, with its tail in triode, recharged the compensation capacitor at only 0.2 V/us, so the output stayed high for about 1.5 us. A soft-start block was planned against this and reviewed (see the design review). The review showed that the VCO's en-low pull-up already parks vctrl and the compensation node at the clamp when en is low for more than about 1 us, so the loop then starts from a stopped VCO and approaches its operating point from above. The block was dropped, and the benches hold en low for 1.5 us as a host's power-on reset would.
 
+No-load start-up overshoot
+   The soft start paces the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharges it, over milliseconds (idle bench, run idle_tt). The loop's proportional gain is the OTA's gm times the zero resistor, about 0.8 V of vctrl per volt of vfb, so the VCO only stops once vout is some 0.3 V high. The fix is a soft start of the target rather than of the VCO: a decaying current from vdd into the divider tap lifts vfb at first, so the loop regulates vout along a rising target at every load, and a long PMOS keeps its leakage negligible afterwards. It is not built yet, and no_load_current and startup_overshoot stay open.
+
 Benches
 -------
 

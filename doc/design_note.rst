@@ -43,4 +43,22 @@ Simulation
 
 Whole-circuit runs take one time step for about 1,100 PSP transistors, 684 of them in the phase generator. ngspice can start this circuit neither from an operating point nor from .ic with uic (see the design failures), so every whole-circuit run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 1.5 us. The trapezoidal method at reltol = 5e-4, and gear at 5e-4, both stopped with "timestep too small" at a clock edge within a microsecond of en; the runs use gear at reltol = 1e-4 with KLU.
 
-SIMULATION_TIMES
+Run times of the whole-circuit benches on this machine, one thread each with up to eight runs sharing the cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Wall time
+   * - load at fast_hot (run load_fast_hot)
+     - 8 us, en at 1.5 us
+     - 70 min
+   * - idle at tt (run idle_tt)
+     - 8 us, en at 1.5 us
+     - 21 min
+   * - load at tt up to the first packet (run E1)
+     - 2.5 us, en at 1.5 us
+     - 3.8 min
+
+While en is low nothing switches and a microsecond costs a few CPU seconds. Once the pump runs, the cost goes with the VCO rate: about 10 CPU minutes a simulated microsecond at fast_hot (32 MHz at 0.5 mA) and more at tt and slow_cold (64 and 160 MHz). The first-cut plan timed 0.5 us slices started from .ic; those starts are no longer used (design failures, start from .ic with uic), so the table above replaces them. The step run (13 us) and the slow_cold runs take hours, longer than CI's 30-minute aim, so CI gives each whole-circuit bench a time budget (signoff/geldub.toml), and `make heavy` runs every whole-circuit bench at every corner to its end.

@@ -181,6 +181,23 @@ def test_idle_out_of_regulation_is_refused(tmp_path, level):
         measure.idle_figures(table, 5e-6)
 
 
+def test_cli_window_at_the_end_of_the_run(tmp_path, capsys):
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where(time < 8e-6, 100e-6, 20e-6)
+    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": current, "ivdd": np.full_like(time, 1e-5),
+                                               "vout": np.full_like(time, 2.0)})
+    assert measure.main(["idle", str(path), "--last", "2e-6"]) == 0
+    assert capsys.readouterr().out.split("\n")[0] == "input_current_ua = 30"
+
+
+@pytest.mark.parametrize("window", [[], ["--from", "1e-6", "--last", "1e-6"], ["--last=-1e-6"]])
+def test_cli_needs_exactly_one_sound_window(tmp_path, window):
+    time = np.linspace(0, 10e-6, 1001)
+    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
+                                               "vout": np.full_like(time, 2.0)})
+    assert measure.main(["idle", str(path)] + window) == 1
+
+
 # Bad input
 
 def test_missing_file_fails(tmp_path, capsys):

@@ -14,7 +14,24 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic; no block is drawn yet and the model is not built. The run that made each is named beside it (build/signoff/NAME locally, the CI run for the rest); the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | from the CI run | not measured | 2.021 V | load_tt, load_fast_hot |
+| untrimmed error | within 3.5 % | from the CI run | not measured | +1.06 % | as above |
+| ripple at 0.5 mA | at most 20 mV | from the CI run | not measured | 26.7 mV, missed | as above |
+| efficiency at 0.5 mA | at least 65 % (tt), 55 % | from the CI run | not measured | 68.0 % | as above |
+| reverse charge | at most 5 % | from the CI run | not measured | 2.04 % | as above |
+| no-load input current | at most 200 uA | not measured: the idle run overshoots to 2.32 V and never regulates | not run | not run | idle_tt |
+| step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not measured yet | not measured | not measured | |
+| start-up to 1.96 V | at most 25 us | not measured yet | not measured | not measured | |
+| trimmed error, phase margin, noise, model agreement | | model not built | | | |
+| output-switch edge margins (DR1) | at least 0 ns | 0.84 / 1.04 ns | 0.92 / 1.17 ns | 0.78 / 1.01 ns | switch_timing |
+| charge-switch edge margins (DR1) | at least 0 ns | 0.83 / 0.71 ns | 0.96 / 0.82 ns | 0.70 / 0.69 ns | switch_timing |
+| vctrl clamp above the VCO stop (DR2) | at least 0 V | 0.163 V | 0.145 V | 0.046 V | vco |
+| top plate at the end of its charge phase (DR5) | within 30 mV of vin at slow_cold | -27 mV | -12 mV | -76 mV | switch_charge |
+| largest hv gate stress (DR5) | at most 3.3 V | 2.556 V | 2.528 V | 2.552 V | switch_charge |
 
 ## Running it
 
@@ -25,7 +42,7 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `.ci/run` installs what is missing and calls `make test`.
 
-CI_TIME
+CI aims at 30 minutes but takes much longer, because a whole-circuit run costs 10 to 25 CPU minutes a simulated microsecond once the pump runs. Each whole-circuit bench has a time budget in `signoff/geldub.toml`, the runs that do not finish inside it are on the open list, and `make heavy` runs every whole-circuit bench at every corner to its end. `.ci/run` prints the wall time of `make test` at its end.
 
 ## Layout of the repository
 
