@@ -51,8 +51,11 @@ Start from an operating point
 Start from .ic with uic
    With uic, ngspice starts the inner nodes of every OSDI device (the PSP gate and bulk nodes, the resistors' thermal nodes) at 0 V, whatever .ic says of the terminals. The first time step then threw the circuit away from its start state: en dipped to 0.17 V, the precharge count restarted and dumped vout into vin (2.0 V to 1.3 V in 60 ns), and the phase counters took arbitrary states. Every such run stopped with "timestep too small" somewhere between 0.07 and 0.7 us. Runs now start from all nodes at 0 V, the supplies ramp in 20 ns, and en is held low for 1.5 us (benches/fixture.sp), which is a state the circuit really passes through.
 
-Start-up overshoot with a short en-low time
-   With en released 20 ns after the supplies, the compensation node was still near 0 V. The VCO started at its ceiling, the output reached 2.21 V (+10 %), and the OTA, with its tail in triode, recharged the compensation capacitor at only 0.2 V/us, so the output stayed high for about 1.5 us. A soft-start block was planned against this and reviewed (see the design review). The review showed that the VCO's en-low pull-up already parks vctrl and the compensation node at the clamp when en is low for more than about 1 us, so the loop then starts from a stopped VCO and approaches its operating point from above. The block was dropped, and the benches hold en low for 1.5 us as a host's power-on reset would.
+Start-up overshoot
+   With en released 20 ns after the supplies, the compensation node was still near 0 V, the VCO started at its ceiling and the output reached 2.21 V (+10 %). The OTA, with its tail in triode, then recharged the compensation capacitor at only 0.2 V/us, so the output stayed high for about 1.5 us. Holding en low for 1.5 us lets the VCO's en-low pull-up park the compensation node at the clamp, but the first ramp run at tt still peaked at 2.16 V (+8 %), because the OTA pulls vctrl below the compensation node by its tail current times the zero resistor as soon as en rises. A first soft start under the compensation node was reviewed and moved to vctrl itself (spice/soft_start.spice): a floor that starts above the operating point and falls at 0.1 to 0.23 V/us. At 0.5 mA the start-up peak at fast_hot is now 2.12 V (+5 %, run load_fast_hot), which still misses the 3 % of the project's row.
+
+Timestep too small at a clock edge
+   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small" (the whole circuit between 1.7 and 2.8 us, and the soft_start bench at slow_cold, which shows it in 7 s). gear at 5e-4 ran the soft_start bench to its end but stopped once in the whole circuit (at 1.99 us). gear at reltol = 1e-4 ran the fast_hot load through 8 us, so every bench now uses it.
 
 No-load start-up overshoot
    The soft start paces the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharges it, over milliseconds (idle bench, run idle_tt). The loop's proportional gain is the OTA's gm times the zero resistor, about 0.8 V of vctrl per volt of vfb, so the VCO only stops once vout is some 0.3 V high. The fix is a soft start of the target rather than of the VCO: a decaying current from vdd into the divider tap lifts vfb at first, so the loop regulates vout along a rising target at every load, and a long PMOS keeps its leakage negligible afterwards. It is not built yet, and no_load_current and startup_overshoot stay open.

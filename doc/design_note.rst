@@ -1,7 +1,7 @@
 Geldub design note
 ==================
 
-Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for up to 0.5 mA. Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
+Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for up to 0.5 mA. Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run or bench that made it. At tt and 0.5 mA the doubler regulates at 2.001 V with 11.3 mV of ripple and 70.5 % efficiency, and at fast_hot at 2.021 V with 26.7 mV and 68.0 % (CI run).
 
 Power stage
 -----------
@@ -51,14 +51,23 @@ Run times of the whole-circuit benches on this machine, one thread each with up 
    * - Run
      - Simulated
      - Wall time
+   * - load at tt (CI run)
+     - 5.5 us, en at 1.5 us
+     - 59 min
+   * - load at fast_hot (CI run)
+     - 5.5 us, en at 1.5 us
+     - 44 min
    * - load at fast_hot (run load_fast_hot)
      - 8 us, en at 1.5 us
      - 70 min
-   * - idle at tt (run idle_tt)
+   * - idle at tt (CI run)
      - 8 us, en at 1.5 us
-     - 21 min
+     - 22 min
    * - load at tt up to the first packet (run E1)
      - 2.5 us, en at 1.5 us
      - 3.8 min
+   * - load at slow_cold (CI run)
+     - 8 us, en at 1.5 us
+     - not finished in its 80-minute budget
 
-While en is low nothing switches and a microsecond costs a few CPU seconds. Once the pump runs, the cost goes with the VCO rate: about 10 CPU minutes a simulated microsecond at fast_hot (32 MHz at 0.5 mA) and more at tt and slow_cold (64 and 160 MHz). The first-cut plan timed 0.5 us slices started from .ic; those starts are no longer used (design failures, start from .ic with uic), so the table above replaces them. The step run (13 us) and the slow_cold runs take hours, longer than CI's 30-minute aim, so CI gives each whole-circuit bench a time budget (signoff/geldub.toml), and `make heavy` runs every whole-circuit bench at every corner to its end.
+While en is low nothing switches and a microsecond costs a few CPU seconds. Once the pump runs, the cost goes with the VCO rate: about 11 CPU minutes a simulated microsecond at fast_hot (32 MHz at 0.5 mA), 15 at tt (64 MHz) and more at slow_cold (160 MHz). The first-cut plan timed 0.5 us slices started from .ic; those starts are no longer used (design failures, start from .ic with uic), so the table above replaces them. The step run (13 us) and the slow_cold runs take hours, longer than CI's 30-minute aim, so CI gives each whole-circuit bench a time budget (signoff/geldub.toml), and `make heavy` runs every whole-circuit bench at every corner to its end.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Each finding below was worked as a concrete case, checked against the kit's data, and fixed in the plan before the blocks were designed. Findings DR1 to DR10 come from the first review of the plan, A1 to A3 from a second one, and S1 to S6 from the review of the soft-start change. The last column names the bench, row or run that covers the finding in this project; a row that is still open is on the pending list (signoff/pending).
+The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, and S1 to S6 from the review of the soft-start change; for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - When en rises with vout near 0, the first packet pulls a top plate to about vout and the falling bottom plate then drives it to about -1.1 V, forward-biasing N+ junctions into the substrate for several packets. A shorted output has no current limit.
      - serious
      - vout is precharged to within 0.3 V of vin before the first packet (the precharge switch is on while en is low and for eight VCO cycles after it rises), and the VCO ceiling is capped, which bounds the short-circuit current.
-     - precharge bench; ramp bench prints the lowest top plate; en-toggle run (recorded in the design note).
+     - precharge bench; startup_top_plate row (ramp bench) and restep_top_plate row; the en-toggle bench, not yet run on the current netlist (open list).
    * - DR7
      - The trim is picked at 27 C and 1.2 V, where the VCO runs near 64 MHz, while slow_cold needs about 160 MHz. With a 34 dB OTA and 300 to 600 MHz/V, vctrl moves by 0.33 to 0.67 V, which is -0.8 to -1.7 % at the output, and -1.9 % with the trim residue.
      - serious
@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - A3
      - The start-up run stopped at 1.96 V, just before the saturated loop overshoots. With vctrl at its lower limit the VCO runs at its ceiling, the pump still gives about 2 mA at 2.0 V, and the output would head for about 2.5 V.
      - serious
-     - Confirmed on the schematic at tt: 2.16 V (+8 %) in the ramp bench, and 2.21 V when en was released 20 ns after the supplies. A soft-start floor under vctrl (spice/soft_start.spice) now falls at 0.12 to 0.25 V/us from above the operating point after en rises, so the VCO speeds up no faster than the output can follow.
-     - startup_overshoot row (ramp bench run on 6 us past en) at every corner.
+     - Confirmed on the schematic: the first ramp run at tt, before any soft start, peaked at 2.16 V (+8 %), and a load run with en released 20 ns after the supplies at 2.21 V. The soft_start block now holds a floor under vctrl that falls at 0.1 to 0.23 V/us after en, which leaves +5 % at fast_hot and 0.5 mA (run load_fast_hot) and +16 % at no load (run idle_tt). Still open: the fix that holds at every load is a soft start of the target, a decaying current into the divider tap (design failures, no-load start-up overshoot).
+     - startup_overshoot row (ramp bench run on 8 us past en) at every corner, on the open list.
    * - S1
      - The soft start was first planned as a floor under the compensation node. The reviewer worked out that the VCO's en-low pull-up already parks that node at the clamp, so the floor would never act in the ramp bench.
      - serious
@@ -100,7 +100,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - S5
      - The restep run and the end of the ramp run were not defined.
      - minor
-     - The restep bench removes 0.5 mA and reapplies it after the VCO has parked. The ramp bench stops 6 us after en and takes the final value over its last microsecond.
+     - The restep bench removes 0.5 mA and reapplies it after the VCO has parked. The ramp bench stops 8 us after en and takes the final value over its last microsecond.
      - restep and ramp benches.
    * - S6
      - The step bench became the longest run, and the plan's CPU statement was out of date.

@@ -14,16 +14,16 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. The run that made each is named beside it (build/signoff/NAME locally, the CI run for the rest); the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. The run that made each is named beside it: the CI run of `make test` on a clean clone, or a run of `signoff sim` (build/signoff/NAME) for the block benches; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | from the CI run | not measured | 2.021 V | load_tt, load_fast_hot |
-| untrimmed error | within 3.5 % | from the CI run | not measured | +1.06 % | as above |
-| ripple at 0.5 mA | at most 20 mV | from the CI run | not measured | 26.7 mV, missed | as above |
-| efficiency at 0.5 mA | at least 65 % (tt), 55 % | from the CI run | not measured | 68.0 % | as above |
-| reverse charge | at most 5 % | from the CI run | not measured | 2.04 % | as above |
-| no-load input current | at most 200 uA | not measured: the idle run overshoots to 2.32 V and never regulates | not run | not run | idle_tt |
+| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 2.001 V | not measured | 2.021 V | CI run (load at tt and fast_hot) |
+| untrimmed error | within 3.5 % | +0.05 % | not measured | +1.06 % | as above |
+| ripple at 0.5 mA | at most 20 mV | 11.3 mV | not measured | 26.7 mV, missed | as above |
+| efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.5 % | not measured | 68.0 % | as above |
+| reverse charge | at most 5 % | 0.19 % | not measured | 2.04 % | as above |
+| no-load input current | at most 200 uA | not measured: the idle run overshoots to 2.32 V and never regulates | not run | not run | CI run (idle at tt) |
 | step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not measured yet | not measured | not measured | |
 | start-up to 1.96 V | at most 25 us | not measured yet | not measured | not measured | |
 | trimmed error, phase margin, noise, model agreement | | model not built | | | |
@@ -42,7 +42,7 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `.ci/run` installs what is missing and calls `make test`.
 
-CI aims at 30 minutes but takes much longer, because a whole-circuit run costs 10 to 25 CPU minutes a simulated microsecond once the pump runs. Each whole-circuit bench has a time budget in `signoff/geldub.toml`, the runs that do not finish inside it are on the open list, and `make heavy` runs every whole-circuit bench at every corner to its end. `.ci/run` prints the wall time of `make test` at its end.
+CI aims at 30 minutes but takes much longer, because a whole-circuit run costs 10 to 25 CPU minutes a simulated microsecond once the pump runs. Each whole-circuit bench has a time budget in `signoff/geldub.toml`, the runs that do not finish inside it are on the open list, and `make heavy` runs every whole-circuit bench at every corner to its end. `.ci/run` prints the wall time of `make test` at its end: 5883 s (98 minutes) on this machine's eight cores in the CI run on a clean clone, which ended in SIGNOFF OPEN.
 
 ## Layout of the repository
 
