@@ -18,8 +18,7 @@ spice/geldub.spice: spice/make_top.py
 sim: top
 	$(SIGNOFF) sim signoff/geldub.toml load --corner tt
 
-# Whole-circuit benches at every corner, without the CI time budget. They run
-# for hours, so CI takes them only as far as each bench's minutes allow.
+# Whole-circuit benches at every corner, one run a core, outside sign-off
 HEAVY ?= load idle step ramp restep en_toggle
 CORNERS ?= tt slow_cold fast_hot
 PATIENCE ?= 60

@@ -1,7 +1,7 @@
 Geldub en_toggle: en low for 2 us at 0.5 mA, then released
 .include ../spice/geldub.spice
 .include fixture.sp
-.param t_en_fall=7u t_en_back=9u
+.param t_en_fall=2.5u t_en_back=4.5u
 
 * Load: 0.5 mA and 10 pF
 Iload vout 0 pwl(0 0 20n 0.5m)
@@ -9,34 +9,25 @@ Cload vout 0 10p
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
+save v(vout) v(vin) v(en) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-tran 1n 13u 0 0.2n uic
-let top_min = 10
-foreach node top_a0 top_b0 top_a1 top_b1 top_a2 top_b2 top_a3 top_b3
-  meas tran low min v(xdut.$node) from=7u to=13u
-  if low < top_min
-    let top_min = low
-  end
-end
-meas tran vout_low min v(vout) from=7u to=13u
-meas tran vout_end avg v(vout) from=12.5u to=13u
-let gate_source = abs(v(xdut.xsw0.gp_a) - v(xdut.top_a0))
-let gate_drain = abs(v(xdut.xsw0.gp_a) - v(vout))
-let boost_source = abs(v(xdut.gn_a0) - v(vin))
-let boost_drain = abs(v(xdut.gn_a0) - v(xdut.top_a0))
-let stress = vecmax(gate_source)
-if vecmax(gate_drain) > stress
-  let stress = vecmax(gate_drain)
-end
-if vecmax(boost_source) > stress
-  let stress = vecmax(boost_source)
-end
-if vecmax(boost_drain) > stress
-  let stress = vecmax(boost_drain)
-end
-echo "top_min_v = $&top_min"
-echo "hv_stress_v = $&stress"
+option reltol=2e-3
+tran 1n 7.5u 0 0.2n uic
+rusage all
+let marker = v(xdut.plate_a0)
+let gate = v(xdut.xsw0.gp_a)
+let boost = v(xdut.gn_a0)
+let top = v(xdut.top_a0)
+let top_b0 = v(xdut.top_b0)
+let top_a1 = v(xdut.top_a1)
+let top_b1 = v(xdut.top_b1)
+let top_a2 = v(xdut.top_a2)
+let top_b2 = v(xdut.top_b2)
+let top_a3 = v(xdut.top_a3)
+let top_b3 = v(xdut.top_b3)
+set wr_singlescale
+set wr_vecnames
+wrdata en_toggle.txt vout vin en marker gate boost top top_b0 top_a1 top_b1 top_a2 top_b2 top_a3 top_b3
 .endc
 .end

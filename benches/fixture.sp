@@ -1,10 +1,14 @@
 * Doubler fixture: supplies behind 1 ohm, reference behind 10 kohm, trim code 8
 * Every node starts at 0 V, because ngspice can start this circuit neither from an
 * operating point nor from .ic. The supplies come up in 20 ns and en is held low
-* for 1.5 us, as a host's power-on reset would, so the compensation node is
-* pulled up to the VCO clamp before the loop starts. A deck may take en low again
-* from t_en_fall to t_en_back.
-.param t_supply=20n t_en_rise=1.5u t_en_fall=1 t_en_back=2
+* for 0.5 us, as a host's power-on reset would, while the precharge switch brings
+* vout to vin. A deck may take en low again from t_en_fall to t_en_back.
+* Decks run at reltol 2e-3 on top of the project's chgtol of 1e-16 C, which keeps
+* the femtofarad nodes of the ring and the kit cells under error control; at the
+* default chgtol every run stopped at a clk edge with "timestep too small". The
+* looser reltol moved the start-up output by under 0.3 mV against 1e-3. The
+* 0.2 ns step cap is the one these runs were proven with.
+.param t_supply=20n t_en_rise=0.5u t_en_fall=1 t_en_back=2
 
 Vvin vin_supply 0 pwl(0 0 {t_supply} {vdd})
 Rvin vin_supply vin 1

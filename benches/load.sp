@@ -7,10 +7,10 @@ Vprobe vout load 0
 Iload load 0 pwl(0 0 20n 0.5m)
 Cload load 0 10p
 
-* The output has settled about 2.5 us after en at tt and fast_hot (run
-* load_fast_hot), while the soft start is slowest at slow_cold.
-.param t_stop = {vdd < 1.17 ? 8u : 5.5u}
-.tran 1n {t_stop} 0 0.2n uic
+* The output reaches its target about 1.5 us after en, and the loop's slow tail
+* then needs some 2 us more before it moves by under 2 mV/us; the last 0.5 us is
+* measured.
+.tran 1n 4.5u 0 0.2n uic
 
 .control
 set num_threads=1
@@ -18,7 +18,9 @@ save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vprobe) v(xdut.vctrl)
 + v(xdut.plate_a0) v(xdut.top_a0) v(xdut.well_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + i(v.xdut.vsense_a0) i(v.xdut.vsense_b0) i(v.xdut.vsense_a1) i(v.xdut.vsense_b1)
 + i(v.xdut.vsense_a2) i(v.xdut.vsense_b2) i(v.xdut.vsense_a3) i(v.xdut.vsense_b3)
+option reltol=2e-3
 run
+rusage all
 
 let ivin = -i(vvin)
 let ivdd = -i(vvdd)

@@ -225,9 +225,11 @@ def step_figures(table, step, band_pct=1.0, ringing_from=4e-6, ringing_to=6e-6, 
     starts, stops, means = starts[after], stops[after], means[after]
     outside = np.nonzero(np.abs(means - final) > band_pct / 100 * final)[0]
     settle = 0.0 if len(outside) == 0 else float(stops[outside[-1]] - step)
-    droop = final - float(np.min(means))
-    rise = np.nonzero(means >= final)[0]
-    overshoot = 0.0 if len(rise) == 0 else max(0.0, float(np.max(means[rise[0]:]) - final))
+    # Overshoot counts only from the post-step minimum on, because the 0.1 mA
+    # output may sit above the 0.5 mA one before the loop has reacted.
+    lowest = int(np.argmin(means))
+    droop = final - float(means[lowest])
+    overshoot = max(0.0, float(np.max(means[lowest:])) - final)
     ring = (starts >= step + ringing_from) & (stops <= step + ringing_to)
     if np.count_nonzero(ring) < 2:
         raise MeasureError("fewer than two cell periods in the ringing window")
@@ -268,6 +270,56 @@ def ramp_figures(table, target, tops, final_span=1e-6):
     return figures
 
 
+def restep_figures(table, back, tops, span=0.2e-6):
+    """Load reapplied at back after the VCO has parked: lowest top plate from then on, and the output's dip."""
+    time = table["time"]
+    if not time[0] <= back - span < back < time[-1]:
+        raise MeasureError(f"the load returns at {back:g} s, outside the run")
+    after = time >= back
+    before = mean(time, table["vout"], back - span, back)
+    figures = {
+        "top_min_v": min(float(np.min(table[name][after])) for name in tops),
+        "dip_mv": 1e3 * (before - float(np.min(table["vout"][after]))),
+        "vout_before_v": before,
+    }
+    if "vctrl" in table:
+        figures["vctrl_parked_v"] = mean(time, table["vctrl"], back - span, back)
+    return figures
+
+
+def toggle_figures(table, tops, band_pct=1.0, span=0.5e-6):
+    """en taken low and back while loaded: time until the output is back in its band, and the lowest top plate."""
+    time = table["time"]
+    en = table["en"]
+    half = 0.5 * float(np.max(en))
+    falls = crossings(time, en, half, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("en never falls")
+    fall = float(falls[-1])
+    backs = crossings(time, en, half)
+    backs = backs[backs > fall]
+    if len(backs) == 0:
+        raise MeasureError("en never comes back after it falls")
+    back = float(backs[0])
+    before = mean(time, table["vout"], fall - span, fall)
+    starts, stops, means = cycle_averages(time, table["vout"], marker_edges(table, "marker", back))
+    outside = np.nonzero(np.abs(means - before) > band_pct / 100 * before)[0]
+    if len(outside) and outside[-1] == len(means) - 1:
+        raise MeasureError("the output is not back in its band by the end of the run")
+    if len(means) < 3:
+        raise MeasureError("fewer than three cell periods after en comes back")
+    after = time >= fall
+    figures = {
+        "recover_us": 0.0 if len(outside) == 0 else 1e6 * (float(stops[outside[-1]]) - back),
+        "top_min_v": min(float(np.min(table[name][after])) for name in tops),
+        "vout_before_v": before,
+        "vout_low_v": float(np.min(table["vout"][after])),
+    }
+    if all(name in table for name in STRESS):
+        figures["hv_stress_v"] = hv_stress(table)
+    return figures
+
+
 # Command line
 
 def window_start(table, args):
@@ -281,11 +333,11 @@ def window_start(table, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["load", "idle", "step", "ramp"])
+    parser.add_argument("bench", choices=["load", "idle", "step", "ramp", "restep", "toggle"])
     parser.add_argument("table")
     parser.add_argument("--from", dest="start", type=float, help="start of the measured window, s")
     parser.add_argument("--last", type=float, help="length of the measured window at the end of the run, s")
-    parser.add_argument("--step", type=float, help="time of the load step, s")
+    parser.add_argument("--step", type=float, help="time of the load step, or of the load's return in restep, s")
     parser.add_argument("--target", type=float, default=1.96, help="start-up target, V")
     parser.add_argument("--switches", default="", help="comma-separated switch-current columns")
     parser.add_argument("--tops", default="", help="comma-separated top-plate columns")
@@ -308,10 +360,18 @@ def main(argv=None):
             if args.step is None:
                 raise MeasureError("step needs --step")
             figures = step_figures(read_table(args.table, ["vout", "marker"]), args.step)
-        else:
+        elif args.bench == "ramp":
             if not tops:
                 raise MeasureError("ramp needs --tops")
             figures = ramp_figures(read_table(args.table, ["vout"] + tops), args.target, tops)
+        elif args.bench == "restep":
+            if not tops or args.step is None:
+                raise MeasureError("restep needs --tops and --step")
+            figures = restep_figures(read_table(args.table, ["vout"] + tops), args.step, tops)
+        else:
+            if not tops:
+                raise MeasureError("toggle needs --tops")
+            figures = toggle_figures(read_table(args.table, ["vout", "marker", "en"] + tops), tops)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

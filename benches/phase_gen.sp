@@ -1,4 +1,4 @@
-Phase generator at 64 MHz: phase spacing, non-overlap margins, precharge count, power
+Phase generator at 64 MHz: plate-edge spacing, non-overlap margins, precharge count, en-off order, power
 .include ../spice/phase_gen.spice
 
 * supplies: the block alone on vdd, bench stand-ins on their own source
@@ -7,12 +7,13 @@ Rdd vsup vdd 1
 Vbench vbsup 0 {vdd}
 Rbench vbsup vbench 1
 
-* clk: 64 MHz bench clock through a kit inverter
+* clk: 64 MHz, 50 % duty, from the same kit buffer that ends the VCO
 Vck ck_src 0 pulse(0 {vdd} 3n 150p 150p 7.6625n 15.625n)
-Xck clk ck_src vbench 0 sg13g2_inv_1
+Xck clk ck_src vbench 0 sg13g2_buf_2
+Cck clk 0 10f
 
-* en: low at the start, rising at 100 ns through 1 kohm
-Ven en_src 0 pwl(0 0 100n 0 100.15n {vdd})
+* en: low at the start, high from 100 ns to 640 ns, through 1 kohm
+Ven en_src 0 pwl(0 0 100n 0 100.15n {vdd} 640n {vdd} 640.15n 0)
 Ren en_src en 1k
 
 Xpg clk en pre_on
@@ -73,7 +74,7 @@ Cnonb3 non_b3 0 23f
 .control
 set num_threads=1
 set fail = 0
-tran 0.5n 600n
+tran 0.5n 700n
 
 let vs = v(vdd)[0]
 let half = vs/2
@@ -84,8 +85,10 @@ set half = "$&half"
 set high = "$&high"
 set low = "$&low"
 
-* Edges are counted on the sampled waves before any edge is measured, so that
-* no measurement can fail and leave an old value behind.
+* Edges are counted on the sampled waves before any edge is measured, and every
+* measured time starts at -1 and is checked, because a failed meas keeps the
+* value of the one before. Counts are rounded, because mean times length can
+* land just under a whole number.
 set cells = ( 0 1 2 3 )
 set sides = ( a b )
 set nets = ( pon_a pon_b non_a non_b plate_a plate_b drv_a drv_b )
@@ -93,9 +96,9 @@ foreach net $nets
   foreach k $cells
     let hi = v($net$k) gt $half
     let nl = length(hi)
-    let dh = (hi[1,nl-1] - hi[0,nl-2]) * (time[1,nl-1] gt 450n)
-    let nrise = mean(dh gt 0.5) * (nl-1)
-    let nfall = mean(dh lt -0.5) * (nl-1)
+    let dh = (hi[1,nl-1] - hi[0,nl-2]) * (time[1,nl-1] gt 450n) * (time[1,nl-1] lt 630n)
+    let nrise = floor(mean(dh gt 0.5) * (nl-1) + 0.5)
+    let nfall = floor(mean(dh lt -0.5) * (nl-1) + 0.5)
     if nrise < 2
       echo "error: $net$k has no steady rising edges after 450 ns"
       set fail = 1
@@ -107,7 +110,7 @@ foreach net $nets
   end
 end
 
-* idle: en low, then the precharge count
+* idle: en low
 let enlow = (time gt 10n) * (time lt 99n)
 let outmax = 0
 foreach net pon_a pon_b non_a non_b drv_a drv_b
@@ -119,7 +122,8 @@ foreach net pon_a pon_b non_a non_b drv_a drv_b
   end
 end
 let premin = vecmin(v(pre_on) + vs*(1-enlow))
-echo "outputs_max_en_low_v = $&outmax"
+let outmax_mv = outmax*1e3
+echo "outputs_max_en_low_mv = $&outmax_mv"
 echo "pre_on_min_en_low_v = $&premin"
 if outmax > 0.1*vs
   echo "error: an output is not held low while en is low"
@@ -130,148 +134,281 @@ if premin < 0.9*vs
   set fail = 1
 end
 
+* precharge count
 let hi = v(pre_on) gt $half
 let nl = length(hi)
-let nprefall = mean(((hi[1,nl-1] - hi[0,nl-2]) lt -0.5) * (time[1,nl-1] gt 100n)) * (nl-1)
+let nprefall = floor(mean(((hi[1,nl-1] - hi[0,nl-2]) lt -0.5) * (time[1,nl-1] gt 100n)) * (nl-1) + 0.5)
 if nprefall < 1
   echo "error: pre_on never falls"
   set fail = 1
 end
 if $fail = 0
-meas tran ten when v(en)=$half rise=1
-meas tran tpre when v(pre_on)=$half fall=1 td=100n
-let hi = v(clk) gt $half
-let nl = length(hi)
-let tk = time[1,nl-1]
-let nedges = mean(((hi[1,nl-1] - hi[0,nl-2]) gt 0.5) * (tk gt ten) * (tk lt tpre)) * (nl-1)
-echo "pre_count_edges = $&nedges"
-if nedges < 8
-  echo "error: precharge ends before 8 rising clk edges"
-  set fail = 1
-end
-let early = (time gt 100n) * (time lt tpre)
-let preout = 0
-foreach net pon_a pon_b non_a non_b drv_a drv_b
-  foreach k $cells
-    let m = vecmax(v($net$k) * early)
-    if m > preout
-      let preout = m
-    end
+  let ten = -1
+  let tpre = -1
+  meas tran ten when v(en)=$half rise=1
+  meas tran tpre when v(pre_on)=$half fall=1 td=100n
+  if ten < 0 | tpre < 0
+    echo "error: en rise or pre_on fall not measured"
+    set fail = 1
   end
 end
-echo "outputs_max_precharge_v = $&preout"
-if preout > 0.1*vs
-  echo "error: the pump moves before pre_on falls"
-  set fail = 1
-end
+if $fail = 0
+  let hi = v(clk) gt $half
+  let nl = length(hi)
+  let tk = time[1,nl-1]
+  let nedges = floor(mean(((hi[1,nl-1] - hi[0,nl-2]) gt 0.5) * (tk gt ten) * (tk lt tpre)) * (nl-1) + 0.5)
+  echo "pre_count_edges = $&nedges"
+* done sets on the fourth rising clk edge after en_late releases the counters,
+* so an edge inside the en-to-en_late delay may add a fifth.
+  if nedges < 4
+    echo "error: precharge ends before 4 rising clk edges"
+    set fail = 1
+  end
+  if nedges > 5
+    echo "error: precharge lasts more than 5 rising clk edges"
+    set fail = 1
+  end
+  let early = (time gt 100n) * (time lt tpre)
+  let preout = 0
+  foreach net pon_a pon_b non_a non_b drv_a drv_b
+    foreach k $cells
+      let m = vecmax(v($net$k) * early)
+      if m > preout
+        let preout = m
+      end
+    end
+  end
+  let preout_mv = preout*1e3
+  echo "outputs_max_precharge_mv = $&preout_mv"
+  if preout > 0.1*vs
+    echo "error: the pump moves before pre_on falls"
+    set fail = 1
+  end
 
+* the precharge switch must be off before the first output switch closes
+  let first_pon = 1
+  foreach side $sides
+    foreach k $cells
+      let m = vecmin(time + (1 - (v(pon_$side$k) gt $half)) + (time lt tpre))
+      if m < first_pon
+        let first_pon = m
+      end
+    end
+  end
+  let pregap = (first_pon - tpre)*1e9
+  echo "pre_off_to_first_packet_ns = $&pregap"
 end
 
 if $fail = 0
-* delivery instants: pon rising edges, in degrees of the cell period after pon_a0
-meas tran ta0 when v(pon_a0)=$half rise=1 td=450n
-meas tran ta0next when v(pon_a0)=$half rise=2 td=450n
-let period = ta0next - ta0
-let slotphase = vector(8)*0 - 1
-foreach side $sides
-  foreach k $cells
-    meas tran tr when v(pon_$side$k)=$half rise=1 td=450n
-    let ph = (tr - ta0)/period*360
-    let ph = ph - floor(ph/360)*360
-    let slot = floor(ph/45 + 0.5)
-    let slot = slot - floor(slot/8)*8
-    if slotphase[slot] > -1
-      echo "error: two delivery instants share the slot near $&slot x 45 degrees"
-      set fail = 1
+* plate edges: the eight rising edges of a cell period in degrees after plate_a0
+  let ta0 = -1
+  let ta0next = -1
+  meas tran ta0 when v(plate_a0)=$half rise=1 td=450n
+  meas tran ta0next when v(plate_a0)=$half rise=2 td=450n
+  if ta0 < 0 | ta0next < 0
+    echo "error: plate_a0 edges not measured"
+    set fail = 1
+  end
+end
+if $fail = 0
+  let period = ta0next - ta0
+  let slotphase = vector(8)*0 - 1
+  foreach side $sides
+    foreach k $cells
+      let tr = -1
+      meas tran tr when v(plate_$side$k)=$half rise=1 td=450n
+      if tr < 0
+        echo "error: plate_$side$k rise not measured"
+        set fail = 1
+      end
+      let ph = (tr - ta0)/period*360
+      let ph = ph - floor(ph/360)*360
+      let slot = floor(ph/45 + 0.5)
+      let slot = slot - floor(slot/8)*8
+      if slotphase[slot] > -1
+        echo "error: two plate edges share the slot near $&slot x 45 degrees"
+        set fail = 1
+      end
+      let slotphase[slot] = ph
     end
-    let slotphase[slot] = ph
   end
 end
-let worst = 0
-let s = 0
-while s < 8
-  let next = s + 1 - floor((s+1)/8)*8
-  let gap = slotphase[next] - slotphase[s]
-  let gap = gap - floor(gap/360)*360
-  if abs(gap-45) > worst
-    let worst = abs(gap-45)
+if $fail = 0
+  let worst = 0
+  foreach s 0 1 2 3 4 5 6 7
+    let next = $s + 1 - floor(($s+1)/8)*8
+    let gap = slotphase[next] - slotphase[$s]
+    let gap = gap - floor(gap/360)*360
+    echo "plate_gap_{$s}_deg = $&gap"
+    if abs(gap-45) > worst
+      let worst = abs(gap-45)
+    end
   end
-  let s = s + 1
-end
-let cellmhz = 1e-6/period
-echo "cell_freq_mhz = $&cellmhz"
-echo "phase_spacing_err_deg = $&worst"
+  let cellmhz = 1e-6/period
+  echo "cell_freq_mhz = $&cellmhz"
+  echo "phase_spacing_err_deg = $&worst"
 
 * non-overlap margins, worst over the four cells and both halves
 * A plate starts to move at 10 % or 90 % of vdd and has moved at 50 %.
-let mponoff = 1
-let mponon = 1
-let mnonoff = 1
-let mnonon = 1
-foreach side $sides
-  foreach k $cells
-    meas tran tcmd when v(pon_$side$k)=$half fall=1 td=450n
-    let tw = tcmd - 5n
-    meas tran tplate when v(plate_$side$k)=$high fall=1 td=$&tw
-    if tplate - tcmd < mponoff
-      let mponoff = tplate - tcmd
-    end
-    meas tran tcmd when v(pon_$side$k)=$half rise=1 td=450n
-    let tw = tcmd - 5n
-    meas tran tplate when v(plate_$side$k)=$half rise=1 td=$&tw
-    if tcmd - tplate < mponon
-      let mponon = tcmd - tplate
-    end
-    meas tran tcmd when v(non_$side$k)=$half fall=1 td=450n
-    let tw = tcmd - 5n
-    meas tran tplate when v(plate_$side$k)=$low rise=1 td=$&tw
-    if tplate - tcmd < mnonoff
-      let mnonoff = tplate - tcmd
-    end
-    meas tran tcmd when v(non_$side$k)=$half rise=1 td=450n
-    let tw = tcmd - 5n
-    meas tran tplate when v(plate_$side$k)=$half fall=1 td=$&tw
-    if tcmd - tplate < mnonon
-      let mnonon = tcmd - tplate
+  let mponoff = 1
+  let mponon = 1
+  let mnonoff = 1
+  let mnonon = 1
+  foreach side $sides
+    foreach k $cells
+      let tcmd = -1
+      let tplate = -1
+      meas tran tcmd when v(pon_$side$k)=$half fall=1 td=450n
+      let tw = tcmd - 5n
+      meas tran tplate when v(plate_$side$k)=$high fall=1 td=$&tw
+      if tcmd < 0 | tplate < 0
+        echo "error: pon_$side$k turn-off edges not measured"
+        set fail = 1
+      end
+      if tplate - tcmd < mponoff
+        let mponoff = tplate - tcmd
+      end
+      let tcmd = -1
+      let tplate = -1
+      meas tran tcmd when v(pon_$side$k)=$half rise=1 td=450n
+      let tw = tcmd - 5n
+      meas tran tplate when v(plate_$side$k)=$half rise=1 td=$&tw
+      if tcmd < 0 | tplate < 0
+        echo "error: pon_$side$k turn-on edges not measured"
+        set fail = 1
+      end
+      if tcmd - tplate < mponon
+        let mponon = tcmd - tplate
+      end
+      let tcmd = -1
+      let tplate = -1
+      meas tran tcmd when v(non_$side$k)=$half fall=1 td=450n
+      let tw = tcmd - 5n
+      meas tran tplate when v(plate_$side$k)=$low rise=1 td=$&tw
+      if tcmd < 0 | tplate < 0
+        echo "error: non_$side$k turn-off edges not measured"
+        set fail = 1
+      end
+      if tplate - tcmd < mnonoff
+        let mnonoff = tplate - tcmd
+      end
+      let tcmd = -1
+      let tplate = -1
+      meas tran tcmd when v(non_$side$k)=$half rise=1 td=450n
+      let tw = tcmd - 5n
+      meas tran tplate when v(plate_$side$k)=$half fall=1 td=$&tw
+      if tcmd < 0 | tplate < 0
+        echo "error: non_$side$k turn-on edges not measured"
+        set fail = 1
+      end
+      if tcmd - tplate < mnonon
+        let mnonon = tcmd - tplate
+      end
     end
   end
 end
-let mponoff = mponoff*1e9
-let mponon = mponon*1e9
-let mnonoff = mnonoff*1e9
-let mnonon = mnonon*1e9
-echo "margin_pon_off_ns = $&mponoff"
-echo "margin_pon_on_ns = $&mponon"
-echo "margin_non_off_ns = $&mnonoff"
-echo "margin_non_on_ns = $&mnonon"
-if mponoff < 0.8
-  echo "error: an output switch command falls less than 0.8 ns before its plate"
-  set fail = 1
-end
-if mnonoff < 0.8
-  echo "error: a charge switch command falls less than 0.8 ns before its plate"
-  set fail = 1
-end
-if mponon < 0
-  echo "error: an output switch command rises before its plate"
-  set fail = 1
-end
-if mnonon < 0
-  echo "error: a charge switch command rises before its plate"
-  set fail = 1
-end
+if $fail = 0
+  let mponoff = mponoff*1e9
+  let mponon = mponon*1e9
+  let mnonoff = mnonoff*1e9
+  let mnonon = mnonon*1e9
+  echo "margin_pon_off_ns = $&mponoff"
+  echo "margin_pon_on_ns = $&mponon"
+  echo "margin_non_off_ns = $&mnonoff"
+  echo "margin_non_on_ns = $&mnonon"
+  if mponoff < 0.8
+    echo "error: an output switch command falls less than 0.8 ns before its plate"
+    set fail = 1
+  end
+  if mnonoff < 0.8
+    echo "error: a charge switch command falls less than 0.8 ns before its plate"
+    set fail = 1
+  end
+  if mponon < 0
+    echo "error: an output switch command rises before its plate"
+    set fail = 1
+  end
+  if mnonon < 0
+    echo "error: a charge switch command rises before its plate"
+    set fail = 1
+  end
 
 * plate edges of the stand-in, for reference
-meas tran tp10 when v(plate_a0)=$low rise=1 td=450n
-meas tran tp90 when v(plate_a0)=$high rise=1 td=450n
-let edge = (tp90 - tp10)*1e9
-echo "plate_rise_ns = $&edge"
+  meas tran tp10 when v(plate_a0)=$low rise=1 td=450n
+  meas tran tp90 when v(plate_a0)=$high rise=1 td=450n
+  let edge = (tp90 - tp10)*1e9
+  echo "plate_rise_ns = $&edge"
 
 * power over two whole cell periods
-let tend = ta0 + 2*period
-meas tran idd avg i(vdd) from=ta0 to=tend
-let pw = -idd*$vs*1e6
-echo "power_uw = $&pw"
+  let tend = ta0 + 2*period
+  meas tran idd avg i(vdd) from=ta0 to=tend
+  let pw = -idd*$vs*1e6
+  echo "power_uw = $&pw"
+end
+
+* en falling: every command is off before the first plate starts to drop,
+* and everything is low again 20 ns later
+let enlow = (v(en) lt $half) * (time gt 600n)
+let tenf = vecmin(time + (1 - enlow))
+let after = time gt tenf
+let last_on = tenf
+foreach net pon_a pon_b non_a non_b
+  foreach k $cells
+    let m = vecmax(time * (v($net$k) gt $half) * after)
+    if m > last_on
+      let last_on = m
+    end
+  end
+end
+let first_drop = 1
+foreach side $sides
+  foreach k $cells
+    let hi = v(plate_$side$k) gt $high
+    let nl = length(hi)
+    let fell = ((hi[0,nl-2] - hi[1,nl-1]) gt 0.5) * (time[1,nl-1] gt tenf)
+    let m = vecmin(time[1,nl-1] + (1 - fell))
+    if m < first_drop
+      let first_drop = m
+    end
+  end
+end
+let settled = time gt (tenf + 20n)
+let offmax = 0
+foreach net pon_a pon_b non_a non_b drv_a drv_b plate_a plate_b
+  foreach k $cells
+    let m = vecmax(v($net$k) * settled)
+    if m > offmax
+      let offmax = m
+    end
+  end
+end
+let preoff = vecmin(v(pre_on) + vs*(1-settled))
+let offmax_mv = offmax*1e3
+echo "outputs_max_en_off_mv = $&offmax_mv"
+echo "pre_on_min_en_off_v = $&preoff"
+if tenf > 0.5
+  echo "error: en never falls"
+  set fail = 1
+end
+if first_drop > 0.5
+  echo "error: no plate drops after en falls"
+  set fail = 1
+end
+if tenf < 0.5 & first_drop < 0.5
+  let moff = (first_drop - last_on)*1e9
+  echo "margin_en_off_ns = $&moff"
+  if moff < 0.8
+    echo "error: a command is on less than 0.8 ns before the plates drop after en falls"
+    set fail = 1
+  end
+end
+if offmax > 0.1*vs
+  echo "error: an output is not low 20 ns after en falls"
+  set fail = 1
+end
+if preoff < 0.9*vs
+  echo "error: pre_on is not high 20 ns after en falls"
+  set fail = 1
 end
 
 if $fail > 0

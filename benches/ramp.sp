@@ -28,7 +28,10 @@ set num_threads=1
 save v(vout) v(vin) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-tran 1n 18u 0 0.2n uic
+option reltol=2e-3
+* Tolerance and step cap as in fixture.sp
+tran 1n 13.5u 0 0.2n uic
+rusage all
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)
 let gate = v(xdut.xsw0.gp_a)

@@ -1,15 +1,17 @@
-Geldub step: load from 0.1 to 0.5 mA in 100 ns at 7 us
+Geldub step: load from 0.1 to 0.5 mA in 100 ns at 2 us
 .include ../spice/geldub.spice
 .include fixture.sp
 
 * Load: stepped sink and 10 pF
-Iload vout 0 pwl(0 0 20n 0.1m 7u 0.1m 7.1u 0.5m)
+Iload vout 0 pwl(0 0 20n 0.1m 2u 0.1m 2.1u 0.5m)
 Cload vout 0 10p
 
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.plate_a0) v(xdut.top_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
-tran 1n 13u 0 0.2n uic
+option reltol=2e-3
+tran 1n 8u 0 0.2n uic
+rusage all
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)
 let gate = v(xdut.xsw0.gp_a)

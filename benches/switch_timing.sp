@@ -79,39 +79,80 @@ let worst_output_off = 1e3
 let worst_output_on = 1e3
 let worst_charge_off = 1e3
 let worst_charge_on = 1e3
+
+* Every time starts at -1 and is checked, because a failed meas keeps the value
+* of the one before.
+set missing = 0
 foreach side a b
+  let t_gate_off = -1
+  let t_plate_fall = -1
   meas tran t_gate_off when v(xsw.gp_$side)=gate_off rise=2 td=150n
   let window = t_gate_off - 10n
   meas tran t_plate_fall when v(plate_{$side}0)=plate_high fall=1 td=$&window
+  if t_gate_off < 0 | t_plate_fall < 0
+    echo "error: output switch $side turn-off or its plate fall not measured"
+    set missing = 1
+  end
   let margin = (t_plate_fall - t_gate_off)*1e9
   if margin < worst_output_off
     let worst_output_off = margin
   end
+
+  let t_gate_on = -1
+  let t_plate_rise = -1
   meas tran t_gate_on when v(xsw.gp_$side)=gate_off fall=2 td=150n
   let window = t_gate_on - 10n
   meas tran t_plate_rise when v(plate_{$side}0)=plate_high rise=1 td=$&window
+  if t_gate_on < 0 | t_plate_rise < 0
+    echo "error: output switch $side turn-on or its plate rise not measured"
+    set missing = 1
+  end
   let margin = (t_gate_on - t_plate_rise)*1e9
   if margin < worst_output_on
     let worst_output_on = margin
   end
+
+  let t_charge_off = -1
+  let t_plate_up = -1
   meas tran t_charge_off when v(gn_$side)=charge_on fall=2 td=150n
   let window = t_charge_off - 10n
   meas tran t_plate_up when v(plate_{$side}0)=plate_low rise=1 td=$&window
+  if t_charge_off < 0 | t_plate_up < 0
+    echo "error: charge switch $side turn-off or its plate rise not measured"
+    set missing = 1
+  end
   let margin = (t_plate_up - t_charge_off)*1e9
   if margin < worst_charge_off
     let worst_charge_off = margin
   end
+
+  let t_charge_on = -1
+  let t_plate_down = -1
   meas tran t_charge_on when v(gn_$side)=charge_on rise=2 td=150n
   let window = t_charge_on - 10n
   meas tran t_plate_down when v(plate_{$side}0)=plate_low fall=1 td=$&window
+  if t_charge_on < 0 | t_plate_down < 0
+    echo "error: charge switch $side turn-on or its plate fall not measured"
+    set missing = 1
+  end
   let margin = (t_charge_on - t_plate_down)*1e9
   if margin < worst_charge_on
     let worst_charge_on = margin
   end
 end
-echo "margin_output_off_ns = $&worst_output_off"
-echo "margin_output_on_ns = $&worst_output_on"
-echo "margin_charge_off_ns = $&worst_charge_off"
-echo "margin_charge_on_ns = $&worst_charge_on"
+
+* A margin under zero fails its row, and a missing edge prints no margin at all.
+if $missing = 0
+  echo "margin_output_off_ns = $&worst_output_off"
+  echo "margin_output_on_ns = $&worst_output_on"
+  echo "margin_charge_off_ns = $&worst_charge_off"
+  echo "margin_charge_on_ns = $&worst_charge_on"
+  if worst_output_off < 0 | worst_output_on < 0 | worst_charge_off < 0 | worst_charge_on < 0
+    echo "error: a switch moves outside its plate window"
+    echo "switch_timing bench: FAILED"
+  end
+else
+  echo "switch_timing bench: FAILED"
+end
 .endc
 .end

@@ -19,8 +19,9 @@ Ven en_src 0 pwl(0 0 {tenrise+1p} 0 {tenrise+151p} {vdd})
 Ren en_src en 1k
 
 * vctrl: the OTA output is about 100 kohm with the compensation capacitor
-.param vset=0
-Vctl vctl_src 0 {vset}
+* It may start from vset+vpre and step to vset at tpre.
+.param vset=0 vpre=0 tpre=1n
+Vctl vctl_src 0 pwl(0 {vset+vpre} {tpre} {vset+vpre} {tpre+100n} {vset})
 Rctl vctl_src vctrl 100k
 Cctl vctrl 0 5p
 
@@ -30,7 +31,7 @@ Xvco vctrl en clk nbias vdd 0 vco
 Cclk clk 0 40f
 
 * start from the state that en low leaves behind
-.ic v(vctrl)={vset} v(xvco.ring1)={vdd} v(xvco.ring2)=0 v(xvco.ring3)={vdd} v(xvco.ring4)=0 v(xvco.ring5)={vdd}
+.ic v(vctrl)={vset+vpre} v(xvco.ring1)={vdd} v(xvco.ring2)=0 v(xvco.ring3)={vdd}
 + v(xvco.pstarve)={vdd} v(xvco.nstarve)=0
 
 .control
@@ -38,7 +39,10 @@ set num_threads=1
 set fail = 0
 
 * Edges are counted on the sampled clk before any edge is measured, so that
-* no measurement can fail and leave an old value behind.
+* no measurement can fail and leave an old value behind, and every transient
+* that stops early fails the bench.
+* Runs near the stop cap the step at 0.1 ns. With 1 ns steps they stop with
+* "timestep too small" once the divider toggles on a slow ring.
 
 * rate sweep
 set vlist = ( 0 0.2 0.35 0.5 0.6 0.7 0.8 0.9 1.0 )
@@ -49,6 +53,11 @@ foreach vv $vlist
   alterparam vset = $vv
   reset
   tran 0.1n 700n uic
+  let tend = time[length(time)-1]
+  if tend < 700n*0.999
+    echo "error: transient stopped at $&tend s"
+    set fail = 1
+  end
   let ck = v(clk) gt 0.6
   let nl = length(ck)
   let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 400n)) * (nl-1)
@@ -59,7 +68,12 @@ foreach vv $vlist
     let fr = 10/(t2-t1)/1e6
   else
     * slow point: a longer window
-    tran 0.5n 6u uic
+    tran 0.5n 6u 0 0.1n uic
+    let tend = time[length(time)-1]
+    if tend < 6u*0.999
+      echo "error: transient stopped at $&tend s"
+      set fail = 1
+    end
     let ck = v(clk) gt 0.6
     let nl = length(ck)
     let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 2u)) * (nl-1)
@@ -93,7 +107,12 @@ set vlo = "$&vlo"
 * clamp: bench source at vdd
 alterparam vset = $vsupply
 reset
-tran 1n 4u uic
+tran 1n 4u 0 0.1n uic
+let tend = time[length(time)-1]
+if tend < 4u*0.999
+  echo "error: transient stopped at $&tend s"
+  set fail = 1
+end
 meas tran vclamp avg v(vctrl) from=3.5u to=4u
 let ck = v(clk) gt 0.6
 let nl = length(ck)
@@ -107,17 +126,31 @@ set vhi = "$&vclamp"
 set vclamp = "$&vclamp"
 
 * stop point: bisection between the last running sweep point and the clamp
-* The ring counts as stopped with no clk edge from 2 us to 6 us (below 0.25 MHz).
+* Every point is reached with the ring running, as the loop reaches it:
+* vctrl starts at 0.5 V and steps onto the point at 0.5 us, settled to a few
+* mV by 3.5 us. A point counts as stopped with no clk edge from 3.5 us to
+* 7.5 us, which would show any rate above 0.25 MHz, far below the 0.1 mA rate
+* at every corner. A ring that starts parked stops at a lower vctrl, because
+* XKEEP holds it there.
+alterparam tpre = 0.5e-6
 set it = 0
-while $it < 7
+while $it < 6
   let vmid = ($vlo+$vhi)/2
   set vmid = "$&vmid"
+  let vpre = 0.5 - vmid
+  set vpre = "$&vpre"
   alterparam vset = $vmid
+  alterparam vpre = $vpre
   reset
-  tran 1n 6u uic
+  tran 1n 7.5u 0 0.1n uic
+  let tend = time[length(time)-1]
+  if tend < 7.5u*0.999
+    echo "error: transient stopped at $&tend s"
+    set fail = 1
+  end
   let ck = v(clk) gt 0.6
   let nl = length(ck)
-  let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 2u)) * (nl-1)
+  let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 3.5u)) * (nl-1)
   if nr > 0
     set vlo = $vmid
   else
@@ -126,30 +159,52 @@ while $it < 7
   let itn = $it + 1
   set it = "$&itn"
 end
+set vstop = $vhi
 
-* the clamp may already pull vctrl below the source here, so report vctrl itself
-alterparam vset = $vhi
+* The reported stop must hold with vctrl itself there, and with the ring
+* arriving at it running: vctrl starts at 0.5 V and steps onto the stop at
+* 1 us, settled to a few mV by 4 us. Any edge from 4 us to 10 us fails.
+let vpre = 0.5 - $vstop
+set vpre = "$&vpre"
+alterparam vset = $vstop
+alterparam vpre = $vpre
+alterparam tpre = 1e-6
 reset
-tran 1n 6u uic
-meas tran vstop avg v(vctrl) from=2u to=6u
-set vstop = "$&vstop"
+tran 1n 10u 0 0.1n uic
+let tend = time[length(time)-1]
+if tend < 10u*0.999
+  echo "error: transient stopped at $&tend s"
+  set fail = 1
+end
 let ck = v(clk) gt 0.6
 let nl = length(ck)
-let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 2u)) * (nl-1)
-* At 125 C leakage can leave the ring crawling at well under 1 MHz just below the
-* clamp, far below the rate any load needs. The clamp check above is the one that
-* must see no edge; here the crawl is only reported.
-echo "edges_after_stop = $&nr"
-echo "stop_v = $&vstop"
-let margin = $vclamp - vstop
+let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 4u)) * (nl-1)
+meas tran vstopchk avg v(vctrl) from=4u to=10u
+meas tran iclst avg i(Vctl) from=4u to=10u
+let iclamp_stop = -iclst*1e9
+echo "edges_at_stop = $&nr"
+echo "stop_v = $&vstopchk"
+echo "clamp_na_at_stop = $&iclamp_stop"
+if nr > 0
+  echo "error: clk still has edges at the reported stop"
+  set fail = 1
+end
+let margin = $vclamp - vstopchk
 echo "clamp_above_stop_v = $&margin"
+alterparam vpre = 0
+alterparam tpre = 1e-9
 
 * just below the stop the rate must be small and nonzero
-let vb = $vhi - 0.02
+let vb = $vstop - 0.02
 set vb = "$&vb"
 alterparam vset = $vb
 reset
-tran 2n 12u uic
+tran 2n 12u 0 0.1n uic
+let tend = time[length(time)-1]
+if tend < 12u*0.999
+  echo "error: transient stopped at $&tend s"
+  set fail = 1
+end
 let ck = v(clk) gt 0.6
 let nl = length(ck)
 let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 4u)) * (nl-1)
@@ -163,6 +218,7 @@ else
   set fail = 1
 end
 echo "freq_mhz_20mv_below_stop = $&fb"
+let fbelow = fb
 
 * the stop point closes the sweep when the last point still runs
 if $flist[$nv] > 0
@@ -248,6 +304,23 @@ echo "kvco_mhz_per_v = $&kvco"
 echo "kvco_min_mhz_per_v = $&kmin"
 echo "kvco_max_mhz_per_v = $&kmax"
 
+* cliff at the stop
+* The ring must slow down to the stop no faster than the mean gain over the
+* operating range, or light loads fall between a fast rate and none and the
+* loop bang-bangs.
+let fcliff = 0.02*kvco
+echo "freq_limit_mhz_20mv_below_stop = $&fcliff"
+if fbelow > fcliff
+  echo "error: rate drops abruptly to zero at the stop"
+  set fail = 1
+end
+
+* rate at the OTA bottom against the 0.5 mA need, 160 MHz at slow_cold, plus 10 %
+if $flist[3] < 176
+  echo "error: rate at vctrl 0.35 V below 176 MHz"
+  set fail = 1
+end
+
 * vctrl for 64 MHz
 let vp = -1
 let kp = 500
@@ -280,6 +353,11 @@ while $pass < 2
   alterparam vset = $vp
   reset
   tran 0.1n 1u uic
+  let tend = time[length(time)-1]
+  if tend < 1u*0.999
+    echo "error: transient stopped at $&tend s"
+    set fail = 1
+  end
   let ck = v(clk) gt 0.6
   let nl = length(ck)
   let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 500n)) * (nl-1)
@@ -307,11 +385,33 @@ let pw = -isup*$vsupply*1e6
 echo "power_uw = $&pw"
 echo "power_freq_mhz = $&fp"
 
+* clk duty over ten periods at the power point
+* The high times of the first and the tenth period are averaged against the
+* mean of those ten periods, so a slow drift of the rate cancels.
+let duty = 0
+if nr >= 21
+  meas tran tf1 when v(clk)=0.6 fall=1 td=$&t1
+  meas tran tf10 when v(clk)=0.6 fall=10 td=$&t1
+  meas tran tr10 when v(clk)=0.6 rise=10 td=500n
+  meas tran tr11 when v(clk)=0.6 rise=11 td=500n
+  let duty = ((tf1-t1) + (tf10-tr10))/2/((tr11-t1)/10)*100
+end
+echo "clk_duty_pct = $&duty"
+if abs(duty-50) > 1
+  echo "error: clk duty off 50 % by more than 1 %"
+  set fail = 1
+end
+
 * en: low for 300 ns, then high with the source at the OTA bottom
 alterparam vset = 0.35
 alterparam tenrise = 300e-9
 reset
 tran 0.2n 900n uic
+let tend = time[length(time)-1]
+if tend < 900n*0.999
+  echo "error: transient stopped at $&tend s"
+  set fail = 1
+end
 meas tran clkmax max v(clk) from=20n to=299n
 meas tran venlow find v(vctrl) at=299n
 meas tran ienlow avg i(vsup) from=250n to=299n
@@ -340,6 +440,8 @@ if clkmax > 0.1
   echo "error: clk not held low with en low"
   set fail = 1
 end
+
+rusage all
 
 if $fail > 0
   echo "vco bench: FAILED"

@@ -42,6 +42,12 @@ VCO kept crawling near its stop at 125 C
 VCO mirrors sized for another bias diode
    The VCO's two mirrors of nbias (the clamp replica and the offset that stops the ring) were sized for a 1u/2u diode, while the bias block uses 1u/12u. The offset then took about six times its current, and the ring sat stopped at vctrl = 0.55 V at tt in the first whole-circuit run. Both mirrors are now sized against the 1u/12u diode, and the offset is a quarter of the bias current, which also keeps the stop below the clamp at fast_hot.
 
+Two delay cells a slice
+   Cutting each slice's non-overlap delay from three kit delay cells to two left 0.76 ns between a switch command going off and its plate moving at fast_hot, where the delay cells are fastest, under the 0.8 ns the phase_gen bench asks. Every slice keeps three. The en delay likewise keeps three: with two, the commands were off only 0.60 ns before the plates dropped at tt.
+
+Phase latches without reset
+   Replacing the falling-edge latches by the kit latch without reset (four transistors fewer) shortened the precharge count to three clk edges: a latch released while clk was high took its first value at once. The latches keep their reset.
+
 Whole-circuit simulation
 ------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, and S1 to S6 from the review of the soft-start change; for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
+The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, S1 to S6 from the review of the first soft-start change, C1 to C6 from the review of the landed first cut, and V1 to V7 from the review of the changes that answered it (the latch-ring phase generator, the divided VCO, the soft start of the target and the divider's feedforward capacitor); for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,38 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - minor
      - Run times of every whole-circuit bench are recorded in the design note and the CI wall time in the README.
      - Design note, simulation section.
+   * - V1
+     - With en released at 0.5 us into a 10 us supply ramp, the latches, the done flop and the VCO's toggle flop would come up in arbitrary states, done could skip the precharge, and the soft start's ramp would follow vdd and never lift the target.
+     - serious
+     - No change. The start-up row releases en at the end of the supply ramp (its host holds en low during power-up), and every fixture run ramps the supplies in 20 ns and holds en low for 0.5 us, so every flop is reset while powered. Releasing en into a ramping supply is outside the specification.
+     - ramp bench (startup and startup_top_plate rows) at every corner.
+   * - V2
+     - The VCO's ceiling is quoted at vctrl = 0, while the OTA's output cannot go much below 0.3 V. At slow_cold a VCO near 159 MHz at vctrl = 0.35 V meets 160 MHz at 0.5 mA with no margin.
+     - serious
+     - The vco bench checks the rate at the OTA's lowest output against the 0.5 mA rate at every corner.
+     - vco bench at slow_cold; load and step rows at slow_cold.
+   * - V3
+     - While en is low the precharge switch ties a loaded 2.0 V output back to vin, and a runt on en shorter than the en_late delay reaches the toggle flop, pre_on and the soft start but not the latches.
+     - minor
+     - The tie to vin while en is low is the precharge of the plan (DR6) and is kept. Runt pulses on en are outside the specification; en is a static enable.
+     - en_toggle bench (en low for 2 us at 0.5 mA, fast_hot): recovery and lowest top plate.
+   * - V4
+     - If the keeper holds stage 1's output, the copy stage that feeds the flop, which shares stage 1's input, drifts while the ring is parked and can hand the flop a slow clock edge.
+     - minor
+     - Open with the VCO keeper rework (the cliff near the stop found in the same review).
+     - vco bench (stop held with no clk edge); idle run.
+   * - V5
+     - The soft start's ramp and source currents follow k' and the threshold, so its timing and the target at en could spread more than the figures at three corners show.
+     - minor
+     - The spread is printed at every corner: the target is within 1 % of its final value 1.31 to 1.43 us after en.
+     - soft_start bench, soft_start_target row.
+   * - V6
+     - The feedforward capacitor matches the divider at one trim code only; at the extreme codes a small slow tail of 0.2 to 0.3 us remains.
+     - minor
+     - None needed: the tail is a few percent of a step and settles well inside the 5 us of step_settling. The model will carry the capacitor.
+     - step bench; the model (not built yet).
+   * - V7
+     - The precharge count after en is short (four rising clk edges), and what guards vout against the first packet is the precharge while en is low and the switch's drop at 0.5 mA.
+     - minor
+     - None needed: the precharge switch holds vout within 0.3 V of vin while en is low, and the count only covers the first packets.
+     - precharge bench; ramp, restep and en_toggle top-plate rows.

@@ -2,32 +2,27 @@
 
 .subckt fb_divider vout vfb trim0 trim1 trim2 trim3 vdd vss
 
-* upper string, 18 units of 65 kOhm
-XRU01 vout upper01 vss rhigh w=0.5u l=20u
-XRU02 upper01 upper02 vss rhigh w=0.5u l=20u
-XRU03 upper02 upper03 vss rhigh w=0.5u l=20u
-XRU04 upper03 upper04 vss rhigh w=0.5u l=20u
-XRU05 upper04 upper05 vss rhigh w=0.5u l=20u
-XRU06 upper05 upper06 vss rhigh w=0.5u l=20u
-XRU07 upper06 upper07 vss rhigh w=0.5u l=20u
-XRU08 upper07 upper08 vss rhigh w=0.5u l=20u
-XRU09 upper08 upper09 vss rhigh w=0.5u l=20u
-XRU10 upper09 upper10 vss rhigh w=0.5u l=20u
-XRU11 upper10 upper11 vss rhigh w=0.5u l=20u
-XRU12 upper11 upper12 vss rhigh w=0.5u l=20u
-XRU13 upper12 upper13 vss rhigh w=0.5u l=20u
-XRU14 upper13 upper14 vss rhigh w=0.5u l=20u
-XRU15 upper14 upper15 vss rhigh w=0.5u l=20u
-XRU16 upper15 upper16 vss rhigh w=0.5u l=20u
-XRU17 upper16 upper17 vss rhigh w=0.5u l=20u
-XRU18 upper17 upper18 vss rhigh w=0.5u l=20u
+* upper string
+* One folded device of 18 legs (17 bends) where 18 separate 20 um units stood,
+* so the string costs two r3_cmc devices instead of thirty at every time step.
+* The leg length keeps the 1.171 Mohm of the 18 units, heads included.
+XRU vout upper vss rhigh w=0.5u l=19.455u b=17
+
+* feedforward capacitor
+* The tap sees about 0.3 pF of OTA gate and selector junctions behind half a
+* megohm, which delayed vfb by 140 ns at 1 MHz; at no load the output then ran
+* 0.3 V past its target on start-up before the loop saw it. 0.2 pF across the
+* whole string matches the resistive ratio, so vfb follows vout to a few MHz
+* (11 ns at 1 MHz). Its bottom plate is on vout.
+XCFF vfb vout cap_cmim w=11.5u l=11.5u ; 0.2 pF
+Cw_ff vout vss 15f ; bottom plate of XCFF
 
 * tap section
 * The segments are sized one by one so that tap c sits at 0.4 / (1 + 0.005 (c - 8))
 * of the string, and the two pads close the gap to whole units above and below.
 * Segments are 2 um wide, which keeps every code step between 0.48 and 0.52 %
 * under mismatch; at 0.5 um the steps spread from 0.43 to 0.61 %.
-XRPU upper18 tap00 vss rhigh w=0.5u l=7.41u
+XRPU upper tap00 vss rhigh w=0.5u l=7.41u
 XRS00 tap00 tap01 vss rhigh w=2u l=6.135u
 XRS01 tap01 tap02 vss rhigh w=2u l=6.07u
 XRS02 tap02 tap03 vss rhigh w=2u l=6.005u
@@ -43,21 +38,10 @@ XRS11 tap11 tap12 vss rhigh w=2u l=5.48u
 XRS12 tap12 tap13 vss rhigh w=2u l=5.425u
 XRS13 tap13 tap14 vss rhigh w=2u l=5.37u
 XRS14 tap14 tap15 vss rhigh w=2u l=5.315u
-XRPL tap15 lower12 vss rhigh w=0.5u l=3.38u
+XRPL tap15 lower vss rhigh w=0.5u l=3.38u
 
-* lower string, 12 units
-XRL12 lower12 lower11 vss rhigh w=0.5u l=20u
-XRL11 lower11 lower10 vss rhigh w=0.5u l=20u
-XRL10 lower10 lower09 vss rhigh w=0.5u l=20u
-XRL09 lower09 lower08 vss rhigh w=0.5u l=20u
-XRL08 lower08 lower07 vss rhigh w=0.5u l=20u
-XRL07 lower07 lower06 vss rhigh w=0.5u l=20u
-XRL06 lower06 lower05 vss rhigh w=0.5u l=20u
-XRL05 lower05 lower04 vss rhigh w=0.5u l=20u
-XRL04 lower04 lower03 vss rhigh w=0.5u l=20u
-XRL03 lower03 lower02 vss rhigh w=0.5u l=20u
-XRL02 lower02 lower01 vss rhigh w=0.5u l=20u
-XRL01 lower01 vss vss rhigh w=0.5u l=20u
+* lower string, 12 legs (0.781 Mohm)
+XRL lower vss vss rhigh w=0.5u l=19.47u b=11
 
 * trim complements
 XU0 trim0_n trim0 vdd vss sg13g2_inv_1

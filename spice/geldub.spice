@@ -17,7 +17,7 @@ Xbias nbias vdd vss bias
 Xdivider vout vfb trim0 trim1 trim2 trim3 vdd vss fb_divider
 Xota vfb vref vctrl nbias vdd vss ota
 Xvco vctrl en clk nbias vdd vss vco
-Xsoft en vctrl nbias vdd vss soft_start
+Xsoft en vfb vdd vss soft_start
 XRcomp vctrl comp vss rhigh w=0.5u l=30u
 XCcomp comp vss cap_cmim w=50u l=50u
 Cvctrl vctrl vss 20f

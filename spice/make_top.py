@@ -66,7 +66,7 @@ def main():
         "Xdivider vout vfb trim0 trim1 trim2 trim3 vdd vss fb_divider",
         "Xota vfb vref vctrl nbias vdd vss ota",
         "Xvco vctrl en clk nbias vdd vss vco",
-        "Xsoft en vctrl nbias vdd vss soft_start",
+        "Xsoft en vfb vdd vss soft_start",
         f"XRcomp vctrl comp vss rhigh {COMPENSATION_R}",
         f"XCcomp comp vss cap_cmim {COMPENSATION}",
         "Cvctrl vctrl vss 20f",

@@ -1,4 +1,4 @@
-* vco: current-starved five-stage ring, rate falls as vctrl rises
+* vco: current-starved ring and divide-by-two, rate falls as vctrl rises
 .subckt vco vctrl en clk nbias vdd vss
 
 * enable inverter
@@ -31,64 +31,55 @@ XPOFF pstarve en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p p
 
 * vctrl pull-up (en low) and clamp
 XPULL vctrl en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 8 to 18 uA, more than the OTA can sink
-XCLAMP vss clamp_gate vctrl vdd sg13_lv_pmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u ; 2 uA 50 to 120 mV above the stop, 10 uA some 70 mV higher
+XCLAMP vss clamp_gate vctrl vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.8 uA at 1.02 V at tt, 1 to 2 nA at the stop 0.24 to 0.26 V lower, far below what the OTA sources
 
 * ring
 * Near the stop the starve devices leak tens of nA at ff 125 C, which would
 * keep the ring crawling at several MHz. XKEEP holds ring1 up until the stage
 * current exceeds it, so the rate still falls linearly to zero and the ring
 * parks in the same state as with en low.
-XPT1 ptail1 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; PMOS starve, 3 uA at the ceiling with little Vds
-XP1 ring1 ring5 ptail1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small switch, keeps node capacitance and power low
-XN1 ring1 ring5 ntail1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum switch
-XNT1 ntail1 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; NMOS starve, twice XNDIO
+* The ring runs at twice the clk rate and a toggle flop divides it, so clk has
+* 50 % duty whatever the rise and fall delays of the starved stages are. Three
+* stages at 1.2 units of starve current give the clk rate that five stages at
+* one unit would give at the clk rate itself, at every vctrl.
+XPT1 ptail1 pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; PMOS starve, 1.2 units
+XP1 ring1 ring3 ptail1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small switch, keeps node capacitance and power low
+XN1 ring1 ring3 ntail1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum switch
+XNT1 ntail1 nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; NMOS starve, 2.4 times XNDIO
 XH1 ring1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring1 high with en low
-XKEEP ring1 rep_mid vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 50 nA at tt, 120 nA at ff 125 C, above the starve leakage
+XKEEP ring1 rep_mid vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 0.13 uA at tt, 0.24 uA at ff 125 C, ten times the starve leakage there
 
-XPT2 ptail2 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XPT2 ptail2 pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; as XPT1
 XP2 ring2 ring1 ptail2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
 XN2 ring2 ring1 ntail2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XNT2 ntail2 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XNT2 ntail2 nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; as XNT1
 XH2 ring2 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring2 low with en low
 
-XPT3 ptail3 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
+XPT3 ptail3 pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; as XPT1
 XP3 ring3 ring2 ptail3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
 XN3 ring3 ring2 ntail3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XNT3 ntail3 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XNT3 ntail3 nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; as XNT1
 XH3 ring3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring3 high with en low
 
-XPT4 ptail4 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
-XP4 ring4 ring3 ptail4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
-XN4 ring4 ring3 ntail4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XNT4 ntail4 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
-XH4 ring4 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring4 low with en low
-
-XPT5 ptail5 pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
-XP5 ring5 ring4 ptail5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
-XN5 ring5 ring4 ntail5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XNT5 ntail5 nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
-XH5 ring5 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring5 high with en low
-
-* output buffer
-* The first stage is a copy of a ring stage, so ring5 sees the same load as
+* output divider
+* The first stage is a copy of a ring stage, so ring3 sees the same load as
 * the other nodes and the slow edges cost no more than the starve current.
-XBPT buf_ptail pstarve vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XPT1
-XBP buf1 ring5 buf_ptail vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
-XBN buf1 ring5 buf_ntail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XBNT buf_ntail nstarve vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XNT1
+XBPT buf_ptail pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; as XPT1
+XBP buf1 ring3 buf_ptail vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
+XBN buf1 ring3 buf_ntail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
+XBNT buf_ntail nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; as XNT1
 XGPA buf2 buf1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; long NAND, limits crowbar current on the slow buf1 edges
-XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
+XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA, and buf1 floats with en low
 XGNA buf2 buf1 nand_mid vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
 XGNB nand_mid en vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
-XOP clk buf2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; 40 fF in about 250 ps
-XON clk buf2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; 40 fF in about 250 ps
+Xdiv_clk div_clk buf2 vdd vss sg13g2_inv_1
+Xdiv div_q div_qn div_clk div_qn en vdd vss sg13g2_dfrbp_1
+Xclk clk div_q vdd vss sg13g2_buf_2
 
 * wire loads
 Cw1 ring1 vss 1f ; local ring net
 Cw2 ring2 vss 1f ; local ring net
 Cw3 ring3 vss 1f ; local ring net
-Cw4 ring4 vss 1f ; local ring net
-Cw5 ring5 vss 1f ; local ring net
 Cw6 buf1 vss 1f ; local net
 Cw7 nstarve vss 3f ; runs along the ring
 Cw8 pstarve vss 3f ; runs along the ring

@@ -136,6 +136,17 @@ def test_step_overshoot_picks_the_larger_of_two_peaks_in_either_order(tmp_path):
         assert measure.step_figures(table, 1e-6)["overshoot_pct"] == pytest.approx(2.0, rel=0.02)
 
 
+def test_step_higher_level_before_the_step_is_no_overshoot(tmp_path):
+    time = np.linspace(0, 7e-6, 7 * 16000 + 1)
+    # 20 mV above the final value at 0.1 mA, fading after the step into a
+    # 60 mV dip at 1.5 us, then 8 mV of overshoot at 2.5 us
+    after = np.clip(time - 1e-6, 0, None)
+    response = 2.0 + 0.02 * np.exp(-after / 0.2e-6) - bump(time, 1.5e-6, 0.06) + bump(time, 2.5e-6, 0.008)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
+    figures = measure.step_figures(table, 1e-6)
+    assert figures["overshoot_pct"] == pytest.approx(0.4, rel=0.03)
+    assert figures["droop_mv"] == pytest.approx(58.4, rel=0.03)
+
 # Ramp and idle benches
 
 def test_ramp_known_answer_and_lowest_top_in_either_order(tmp_path):
@@ -196,6 +207,69 @@ def test_cli_needs_exactly_one_sound_window(tmp_path, window):
     path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
                                                "vout": np.full_like(time, 2.0)})
     assert measure.main(["idle", str(path)] + window) == 1
+
+
+# Restep bench
+
+def test_restep_known_answer_and_lowest_top_in_either_order(tmp_path):
+    time = np.linspace(0, 6e-6, 6001)
+    # parked at 2.03 V, a 90 mV dip after the load returns at 4 us
+    vout = 2.03 - 0.09 * np.exp(-(((time - 4.3e-6) / 0.2e-6) ** 2)) * (time > 4e-6)
+    high = np.full_like(time, 1.2)
+    # a deeper dip before the load returns must not count
+    low = 1.2 - 1.6 * ((time > 1e-6) & (time < 1.1e-6)) - 1.4 * ((time > 4.2e-6) & (time < 4.25e-6))
+    for top_a, top_b in [(high, low), (low, high)]:
+        columns = {"time": time, "vout": vout, "top_a": top_a, "top_b": top_b}
+        table = measure.read_table(write_table(tmp_path / "restep.txt", columns), [])
+        figures = measure.restep_figures(table, 4e-6, ["top_a", "top_b"])
+        assert figures["top_min_v"] == pytest.approx(-0.2, abs=1e-9)
+        assert figures["dip_mv"] == pytest.approx(90, rel=1e-3)
+
+
+def test_restep_outside_the_run_fails(tmp_path):
+    time = np.linspace(0, 3e-6, 301)
+    path = write_table(tmp_path / "restep.txt", {"time": time, "vout": np.full_like(time, 2.0), "top": np.full_like(time, 1.2)})
+    assert measure.main(["restep", str(path), "--step", "4e-6", "--tops", "top"]) == 1
+
+
+# en toggle
+
+def toggle_columns(time, vout, top_a, top_b):
+    en = np.where((time > 0.5e-6) & ((time < 3e-6) | (time > 5e-6)), 1.2, 0.0)
+    marker = square(time, PERIOD) * ((time < 3e-6) | (time > 5e-6))
+    return {"time": time, "vout": vout, "en": en, "marker": marker, "top_a": top_a, "top_b": top_b}
+
+
+def test_toggle_known_answer_and_lowest_top_in_either_order(tmp_path):
+    time = np.linspace(0, 9e-6, 9 * 16000 + 1)
+    # 2.0 V, down to 1.2 V while en is low, back along a 1 us ramp from 5.2 us
+    vout = np.where(time < 3e-6, 2.0, 1.2 + 0.8 * np.clip((time - 5.2e-6) / 1e-6, 0, 1))
+    high = np.full_like(time, 1.2)
+    low = 1.2 - 1.35 * ((time > 5.3e-6) & (time < 5.4e-6))
+    for top_a, top_b in [(high, low), (low, high)]:
+        table = measure.read_table(write_table(tmp_path / "toggle.txt", toggle_columns(time, vout, top_a, top_b)), [])
+        figures = measure.toggle_figures(table, ["top_a", "top_b"])
+        assert figures["top_min_v"] == pytest.approx(-0.15, abs=1e-9)
+        assert figures["vout_before_v"] == pytest.approx(2.0, abs=1e-4)
+        # en is back at 5 us, and the output is within 20 mV of 2.0 V from
+        # 5.2 + 0.975 us on, give or take half a cell period
+        assert figures["recover_us"] == pytest.approx(0.2 + 0.975, abs=0.035)
+
+
+def test_toggle_that_never_recovers_fails(tmp_path):
+    time = np.linspace(0, 9e-6, 9 * 16000 + 1)
+    vout = np.where(time < 3e-6, 2.0, 1.9)
+    table = measure.read_table(write_table(tmp_path / "toggle.txt", toggle_columns(time, vout, vout, vout)), [])
+    with pytest.raises(measure.MeasureError, match="not back"):
+        measure.toggle_figures(table, ["top_a", "top_b"])
+
+
+def test_toggle_without_en_returning_fails(tmp_path):
+    time = np.linspace(0, 9e-6, 9001)
+    columns = toggle_columns(time, np.full_like(time, 2.0), np.full_like(time, 1.2), np.full_like(time, 1.2))
+    columns["en"] = np.where((time > 0.5e-6) & (time < 3e-6), 1.2, 0.0)
+    path = write_table(tmp_path / "toggle.txt", columns)
+    assert measure.main(["toggle", str(path), "--tops", "top_a,top_b"]) == 1
 
 
 # Bad input
