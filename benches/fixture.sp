@@ -3,11 +3,11 @@
 * operating point nor from .ic. The supplies come up in 20 ns and en is held low
 * for 0.5 us, as a host's power-on reset would, while the precharge switch brings
 * vout to vin. A deck may take en low again from t_en_fall to t_en_back.
-* Decks run at reltol 2e-3 on top of the project's chgtol of 1e-16 C, which keeps
+* Decks run at reltol 1e-3 on top of the project's chgtol of 1e-16 C, which keeps
 * the femtofarad nodes of the ring and the kit cells under error control; at the
-* default chgtol every run stopped at a clk edge with "timestep too small". The
-* looser reltol moved the start-up output by under 0.3 mV against 1e-3. The
-* 0.2 ns step cap is the one these runs were proven with.
+* default chgtol every run stopped at a clk edge with "timestep too small", and
+* at reltol 2e-3 some still did. The 0.2 ns step cap is the one these runs were
+* proven with.
 .param t_supply=20n t_en_rise=0.5u t_en_fall=1 t_en_back=2
 
 Vvin vin_supply 0 pwl(0 0 {t_supply} {vdd})

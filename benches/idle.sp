@@ -8,7 +8,7 @@ Cload vout 0 10p
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vvdd) v(xdut.vctrl)
-option reltol=2e-3
+option reltol=1e-3
 tran 1n 4u 0 0.2n uic
 rusage all
 let ivin = -i(vvin)

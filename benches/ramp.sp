@@ -28,7 +28,7 @@ set num_threads=1
 save v(vout) v(vin) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-option reltol=2e-3
+option reltol=1e-3
 * Tolerance and step cap as in fixture.sp
 tran 1n 13.5u 0 0.2n uic
 rusage all

@@ -1,9 +1,9 @@
-Geldub restep: 0.5 mA removed at 2.5 us and reapplied at 4 us, after the VCO has parked
+Geldub restep: 0.5 mA removed at 2 us and reapplied at 3.4 us, after the VCO has parked
 .include ../spice/geldub.spice
 .include fixture.sp
 
-* Load: 0.5 mA, off from 2.6 to 4 us, and 10 pF
-Iload vout 0 pwl(0 0 20n 0.5m 2.5u 0.5m 2.6u 0 4u 0 4.1u 0.5m)
+* Load: 0.5 mA, off from 2.1 to 3.4 us, and 10 pF
+Iload vout 0 pwl(0 0 20n 0.5m 2u 0.5m 2.1u 0 3.4u 0 3.5u 0.5m)
 Cload vout 0 10p
 
 .control
@@ -11,8 +11,8 @@ set num_threads=1
 save v(vout) v(xdut.vctrl)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-option reltol=2e-3
-tran 1n 5.5u 0 0.2n uic
+option reltol=1e-3
+tran 1n 4.5u 0 0.2n uic
 rusage all
 let vctrl = v(xdut.vctrl)
 let top_a0 = v(xdut.top_a0)

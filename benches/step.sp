@@ -9,7 +9,7 @@ Cload vout 0 10p
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.plate_a0) v(xdut.top_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
-option reltol=2e-3
+option reltol=1e-3
 tran 1n 8u 0 0.2n uic
 rusage all
 let marker = v(xdut.plate_a0)

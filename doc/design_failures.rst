@@ -37,7 +37,7 @@ VCO ceiling spread
    A plain limiting PMOS moved the ceiling by more than 2x across corners. A Vgs/R reference (a weak-inversion NMOS against rhigh) sets the limit current, and the spread is about 15 %.
 
 VCO kept crawling near its stop at 125 C
-   Leakage through the starve devices kept the ring running at several MHz just below the stop. A small pull-up holds one ring node until the stage current exceeds it. A crawl well under 1 MHz remains just below the clamp at fast_hot, far below any load's rate, so the vco bench reports it and only the clamp check must see no edge.
+   Leakage through the starve devices kept the ring running at several MHz just below the stop. A small pull-up holds one ring node until the stage current exceeds it. The first vco bench let a crawl just below the clamp pass as long as the clamp check saw no edge, and reported a stop at 1.117 V at fast_hot where about 11 MHz still ran; the bench now fails on any clk edge at its reported stop.
 
 VCO mirrors sized for another bias diode
    The VCO's two mirrors of nbias (the clamp replica and the offset that stops the ring) were sized for a 1u/2u diode, while the bias block uses 1u/12u. The offset then took about six times its current, and the ring sat stopped at vctrl = 0.55 V at tt in the first whole-circuit run. Both mirrors are now sized against the 1u/12u diode, and the offset is a quarter of the bias current, which also keeps the stop below the clamp at fast_hot.
@@ -61,13 +61,37 @@ Start-up overshoot
    With en released 20 ns after the supplies, the compensation node was still near 0 V, the VCO started at its ceiling and the output reached 2.21 V (+10 %). The OTA, with its tail in triode, then recharged the compensation capacitor at only 0.2 V/us, so the output stayed high for about 1.5 us. Holding en low for 1.5 us lets the VCO's en-low pull-up park the compensation node at the clamp, but the first ramp run at tt still peaked at 2.16 V (+8 %), because the OTA pulls vctrl below the compensation node by its tail current times the zero resistor as soon as en rises. A first soft start under the compensation node was reviewed and moved to vctrl itself (spice/soft_start.spice): a floor that starts above the operating point and falls at 0.1 to 0.23 V/us. At 0.5 mA the start-up peak at fast_hot is now 2.12 V (+5 %, run load_fast_hot), which still misses the 3 % of the project's row.
 
 Timestep too small at a clock edge
-   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small" (the whole circuit between 1.7 and 2.8 us, and the soft_start bench at slow_cold, which shows it in 7 s). gear at 5e-4 ran the soft_start bench to its end but stopped once in the whole circuit (at 1.99 us). gear at reltol = 1e-4 ran the fast_hot load through 8 us, so every bench now uses it.
+   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small". gear at reltol = 1e-4 with a 0.2 ns step cap ran the first cut through, but with en at 0.5 us a 2 ns cap stopped it at the VCO's first edge, and the divided VCO stopped it even with the 0.2 ns cap (run LC0, at 1.10 us). The cause is ngspice's charge tolerance: the default chgtol of 1e-14 C is more than a femtofarad node holds, so the truncation-error control lets a step of a nanosecond cross the edges of the ring and of the kit cells, and the latch or flop that the edge reaches switches inside the step. Every run now uses chgtol = 1e-16 C, and the whole-circuit decks run at reltol = 2e-3 with a 0.2 ns cap.
 
 No-load start-up overshoot
-   The soft start paces the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharges it, over milliseconds (idle bench, run idle_tt). The loop's proportional gain is the OTA's gm times the zero resistor, about 0.8 V of vctrl per volt of vfb, so the VCO only stops once vout is some 0.3 V high. The fix is a soft start of the target rather than of the VCO: a decaying current from vdd into the divider tap lifts vfb at first, so the loop regulates vout along a rising target at every load, and a long PMOS keeps its leakage negligible afterwards. It is not built yet, and no_load_current and startup_overshoot stay open.
+   The soft start paced the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharged it, over milliseconds (idle bench, run idle_tt). The soft start now lifts the divider tap with a decaying current, so the loop regulates the output along a rising target, and a 0.2 pF feedforward capacitor across the divider removes the tap's 140 ns lag. At no load the output now peaks at 2.018 V (+0.9 %) at tt (run IC3).
+
+Soft start hid the target under vin
+   The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.
+
+Slow tail after the start-up
+   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased.
+
+VCO short of the 0.5 mA rate at slow_cold
+   At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
+
+VCO stops abruptly at fast_hot
+   At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet.
 
 Benches
 -------
 
 switch_timing bench measured nothing
    ngspice does not evaluate an expression after td= in a meas, so every paired plate edge failed to measure. The window start is now computed with let first.
+
+Step overshoot counted the level before the step
+   The step measurement took the overshoot over every cell period after the step, so a 0.1 mA output sitting above the 0.5 mA one counted as overshoot before the loop had reacted. The overshoot is now taken from the post-step minimum on, and a unit test with a higher level before the step holds it.
+
+Duty measured with a drifting rate
+   The vco bench's first duty formula took the period from edges spread over the run, so a rate that still drifted read 51.85 % where the duty was 49.86 %. Duty now comes from each period's own edges.
+
+Stop searched from a parked ring
+   A stop point found by starting each trial with the ring parked still showed clk edges when the ring arrived running (9 edges at fast_hot). Every trial now starts with the ring running from vctrl = 0.5 V.
+
+Loop DC bench singular
+   A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.

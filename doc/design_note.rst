@@ -30,7 +30,7 @@ OTA and compensation
    A five-transistor OTA with a long NMOS pair (2u/16u, gm about 10 uS at 1.5 uA a side) drives vctrl. Compensation is an rhigh resistor of about 78 kOhm in series with 3.75 pF to vss. Its DC gain is only 32 dB at tt and slow_cold and 24 dB at fast_hot (ota_dc bench), below the 40 dB that the trim budget assumed; the product of OTA gain and VCO gain is 13 to 25 GHz/V against a target of 20 GHz/V, so the finite-gain term of the trimmed error is still open until the model is built.
 
 VCO
-   A five-stage current-starved ring whose current a PMOS referenced to vdd sets, so a higher vctrl slows it. A Vgs/R reference caps the ceiling (190 to 300 MHz over corners at vctrl = 0), and an offset current stops the ring at 0.78 V (tt), 0.67 V (slow_cold) and 1.12 V (fast_hot). A PMOS follower clamps vctrl 0.05 to 0.16 V above the stop, so a light load parks the VCO without winding the OTA far past the stop (vco bench, vco_stops row). The rate needed at 0.5 mA is about 64 MHz at tt and 160 MHz at slow_cold.
+   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. A Vgs/R reference caps the ceiling, and a keeper on one ring node parks the ring near its stop. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it. The rate needed at 0.5 mA is about 64 MHz at tt and 160 MHz at slow_cold. Two faults of the divided VCO are open (design failures): at slow_cold it gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, and at fast_hot its rate falls from about 60 MHz to zero within some 20 mV above the stop, because the ring's swing shrinks towards vdd.
 
 Soft start
    The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, and the target reaches 1 % of its final value 1.31 us after en at tt, 1.43 us at slow_cold and 1.42 us at fast_hot (soft_start bench). The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold; the spread comes from the source's threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
@@ -46,33 +46,39 @@ Phase generator
 Simulation
 ----------
 
-Whole-circuit runs take one time step for about 1,100 PSP transistors, 684 of them in the phase generator. ngspice can start this circuit neither from an operating point nor from .ic with uic (see the design failures), so every whole-circuit run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 1.5 us. The trapezoidal method at reltol = 5e-4, and gear at 5e-4, both stopped with "timestep too small" at a clock edge within a microsecond of en; the runs use gear at reltol = 1e-4 with KLU.
+Whole-circuit runs take one time step for about 840 PSP and r3_cmc devices, and nearly all of a run's CPU time is device evaluation, so the cost goes with the devices evaluated at every step times the time points. Every run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/lead of the working tree, run by hand with signoff's corner headers; they are not committed.
 
-Run times of the whole-circuit benches on this machine, one thread each with up to eight runs sharing the cores:
+Convergence
+   Runs used to stop with "timestep too small" at a clk edge reaching the phase generator, more often the looser the tolerance. The failure reproduces in 30 s: the whole circuit without the pump and the precharge, at tt with en at 0.5 us and a 2 ns step cap, stops at the VCO's first edge at 1.28 us, and without the phase generator it runs through (runs build/lead/d_R2 and d_R3). Its cause is ngspice's charge tolerance. The default chgtol of 1e-14 C is more than a femtofarad node of the ring or of a kit cell holds, so the truncation-error control never limits the step across those edges. A step of a nanosecond then crosses a clk edge, the latch or flop that it reaches switches inside the step, and no smaller step from that point converges. With the divided VCO the whole circuit stopped even at reltol = 1e-4 with a 0.2 ns step cap (run LC0, at 1.10 us). With chgtol = 1e-16 C every run went through: the project sets it for every simulation. chgtol = 1e-15 or 3e-16 C still stopped at reltol = 1e-3 on the older VCO (run c5) or cost nearly as much (run q_r3c3).
 
-.. list-table::
-   :header-rows: 1
+Speed
+   Measured with ngspice's rusage on the load deck at tt and 0.5 mA, one thread, with up to eight runs sharing the machine's cores:
 
-   * - Run
-     - Simulated
-     - Wall time
-   * - load at tt (CI run)
-     - 5.5 us, en at 1.5 us
-     - 59 min
-   * - load at fast_hot (CI run)
-     - 5.5 us, en at 1.5 us
-     - 44 min
-   * - load at fast_hot (run load_fast_hot)
-     - 8 us, en at 1.5 us
-     - 70 min
-   * - idle at tt (CI run)
-     - 8 us, en at 1.5 us
-     - 22 min
-   * - load at tt up to the first packet (run E1)
-     - 2.5 us, en at 1.5 us
-     - 3.8 min
-   * - load at slow_cold (CI run)
-     - 8 us, en at 1.5 us
-     - not finished in its 80-minute budget
+   .. list-table::
+      :header-rows: 1
 
-While en is low nothing switches and a microsecond costs a few CPU seconds. Once the pump runs, the cost goes with the VCO rate: about 11 CPU minutes a simulated microsecond at fast_hot (32 MHz at 0.5 mA), 15 at tt (64 MHz) and more at slow_cold (160 MHz). The first-cut plan timed 0.5 us slices started from .ic; those starts are no longer used (design failures, start from .ic with uic), so the table above replaces them. The step run (13 us) and the slow_cold runs take hours, longer than CI's 30-minute aim, so CI gives each whole-circuit bench a time budget (signoff/geldub.toml), and `make heavy` runs every whole-circuit bench at every corner to its end.
+      * - Run
+        - Circuit and options
+        - Points a pumping microsecond (accepted)
+        - CPU minutes a pumping microsecond
+      * - first cut (issue figure, commit dacb90c)
+        - 1,108 transistors, 47 rhigh segments in the divider; reltol 1e-4
+        - about 29,000
+        - about 19
+      * - pA05
+        - phase generator of 430 transistors, folded divider, old VCO and soft start; reltol 1e-4, 0.5 ns cap
+        - about 26,000
+        - 9.1 (1,206 s for 3.5 us, 57,112 accepted and 24,854 rejected points, 307,718 iterations)
+      * - LC3
+        - final blocks (818 transistors); reltol 1e-3, chgtol 1e-16, 0.2 ns cap
+        - about 41,000
+        - 14.2 (2,656 s for 4 us, 125,533 accepted and 54,951 rejected points, 611,800 iterations)
+      * - q_r3c16, q_r2c16
+        - final blocks to 1.75 us; chgtol 1e-16 at reltol 1e-3 and 2e-3
+        - 
+        - 630 s against 457 s for the same 1.75 us: reltol 2e-3 saves 27 %, and the output at 1.5 to 1.75 us agrees within 0.2 mV
+
+   The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives some of it back, because the small nodes now steer the step: at reltol 2e-3 the whole circuit costs about 10 CPU minutes a pumping microsecond at tt, against the target of 7, so the speed target is missed. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts).
+
+Run lengths
+   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. At 0.5 mA the loop's slow tail still moves the output by 2.75 mV/us 3 us after en at tt (run LC3), above the 2 mV/us the load measurement accepts, so the load run lasts 4.5 us and measures its last 0.5 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.

@@ -107,6 +107,36 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - minor
      - Run times of every whole-circuit bench are recorded in the design note and the CI wall time in the README.
      - Design note, simulation section.
+   * - C1
+     - The VCO's clk reached the counters through a NAND of 0.15/0.5 um devices and one inverter, with edges of about 1 ns, and the runs at reltol = 1e-3 stopped at exactly these edges.
+     - serious
+     - clk now comes from a kit toggle flop through sg13g2_buf_2, and every latch and flop of the phase generator hangs on kit-cell outputs. The aborts had a second cause, ngspice's charge tolerance, which let a nanosecond step cross any femtofarad node's edge: every run now uses chgtol = 1e-16 C (design failures).
+     - phase_gen bench at every corner; every whole-circuit run of CI reaching its end.
+   * - C2
+     - The start-up peak (+2.6 %) and the lowest top plate (-69 mV) were known at tt only.
+     - serious
+     - The soft start of the target replaces the floor under vctrl, and the load, ramp, restep and en_toggle runs print the start-up at every corner that their rows name.
+     - startup_overshoot and startup_top_plate rows (ramp bench) at every corner; restep_top_plate at slow_cold; en_toggle rows at fast_hot.
+   * - C3
+     - Cells 1 and 3 were clocked on the falling clk edge of a VCO with 59 % duty (64 % at fast_hot), so the eight packets arrived 6.84 and 10.18 ns apart at tt, which explains the 26.7 mV ripple at fast_hot.
+     - serious
+     - The VCO divides a ring at twice the rate by two, so clk has 50 % duty, and the phase generator's latch ring takes both edges from one clock buffer. The plate edges are within 1.1 degrees of even spacing at every corner on the phase_gen bench.
+     - phase_spacing row (phase_gen bench); interleave_even row (interleave bench, VCO and phase generator, eight spacings printed); ripple row.
+   * - C4
+     - The vco bench reported a stop at 1.117 V at fast_hot while about 11 MHz still ran there, 20 mV under the clamp, and the clamp sank 0.3 to 1 uA in the VCO's low-rate range, so vfb - vref had to reach +85 mV at the 0.1 mA rate.
+     - serious
+     - The vco bench now fails when clk has an edge at its reported stop, and the clamp is a 2 um follower that sinks about 1 to 2.5 nA at the stop. Still open: at fast_hot the divided VCO stops abruptly about 20 mV above its stop (unequal starve mirrors in weak inversion), so the loop cannot hold the 0.1 mA rate there (design failures).
+     - vco bench and vco_stops row; loop_dc_offset row (vfb - vref at the 0.1 mA rate at every corner), on the open list.
+   * - C5
+     - The step measurement counted the 0.1 mA level before the step as overshoot whenever it sat above the 0.5 mA level.
+     - minor
+     - Overshoot is taken from the post-step minimum on.
+     - tests/test_measure.py (a higher level before the step gives no overshoot).
+   * - C6
+     - The README gave no cost per simulated microsecond, and the results table did not name the run of each figure.
+     - minor
+     - The README gives the CI wall time and the cost per microsecond, and its table names the run of each figure.
+     - README.
    * - V1
      - With en released at 0.5 us into a 10 us supply ramp, the latches, the done flop and the VCO's toggle flop would come up in arbitrary states, done could skip the precharge, and the soft start's ramp would follow vdd and never lift the target.
      - serious
@@ -115,8 +145,8 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - V2
      - The VCO's ceiling is quoted at vctrl = 0, while the OTA's output cannot go much below 0.3 V. At slow_cold a VCO near 159 MHz at vctrl = 0.35 V meets 160 MHz at 0.5 mA with no margin.
      - serious
-     - The vco bench checks the rate at the OTA's lowest output against the 0.5 mA rate at every corner.
-     - vco bench at slow_cold; load and step rows at slow_cold.
+     - The vco bench fails when the rate at vctrl = 0.35 V, the OTA's lowest output, is under 176 MHz (the 160 MHz of 0.5 mA at slow_cold and 10 %). Open: the divided VCO gives 159 MHz there at slow_cold, and the fix (a shorter degeneration resistor) is not built yet.
+     - vco bench at every corner (on the open list); load and step rows at slow_cold.
    * - V3
      - While en is low the precharge switch ties a loaded 2.0 V output back to vin, and a runt on en shorter than the en_late delay reaches the toggle flop, pre_on and the soft start but not the latches.
      - minor
