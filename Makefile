@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/heavy.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all top sim test unit signoff pending heavy clean
 
@@ -21,14 +21,12 @@ sim: top
 # Whole-circuit benches at every corner, one run a core, outside sign-off
 HEAVY ?= load idle step ramp restep en_toggle
 CORNERS ?= tt slow_cold fast_hot
-PATIENCE ?= 60
 JOBS ?= 8
 
 heavy: top
 	@mkdir -p build
-	@printf 'include = "signoff/geldub.toml"\npatience = $(PATIENCE)\n' > build/heavy.toml
 	@for bench in $(HEAVY); do for corner in $(CORNERS); do echo $$bench $$corner; done; done | \
-		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim build/heavy.toml $$0 --corner $$1 --out build/heavy/$$0-$$1 > build/heavy-$$0-$$1.log 2>&1; tail -n 3 build/heavy-$$0-$$1.log'
+		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim signoff/heavy.toml $$0 --corner $$1 --out build/heavy/$$0-$$1 > build/heavy-$$0-$$1.log 2>&1; tail -n 3 build/heavy-$$0-$$1.log'
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -61,7 +61,7 @@ Start-up overshoot
    With en released 20 ns after the supplies, the compensation node was still near 0 V, the VCO started at its ceiling and the output reached 2.21 V (+10 %). The OTA, with its tail in triode, then recharged the compensation capacitor at only 0.2 V/us, so the output stayed high for about 1.5 us. Holding en low for 1.5 us lets the VCO's en-low pull-up park the compensation node at the clamp, but the first ramp run at tt still peaked at 2.16 V (+8 %), because the OTA pulls vctrl below the compensation node by its tail current times the zero resistor as soon as en rises. A first soft start under the compensation node was reviewed and moved to vctrl itself (spice/soft_start.spice): a floor that starts above the operating point and falls at 0.1 to 0.23 V/us. At 0.5 mA the start-up peak at fast_hot is now 2.12 V (+5 %, run load_fast_hot), which still misses the 3 % of the project's row.
 
 Timestep too small at a clock edge
-   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small". gear at reltol = 1e-4 with a 0.2 ns step cap ran the first cut through, but with en at 0.5 us a 2 ns cap stopped it at the VCO's first edge, and the divided VCO stopped it even with the 0.2 ns cap (run LC0, at 1.10 us). The cause is ngspice's charge tolerance: the default chgtol of 1e-14 C is more than a femtofarad node holds, so the truncation-error control lets a step of a nanosecond cross the edges of the ring and of the kit cells, and the latch or flop that the edge reaches switches inside the step. Every run now uses chgtol = 1e-16 C, and the whole-circuit decks run at reltol = 2e-3 with a 0.2 ns cap.
+   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small". gear at reltol = 1e-4 with a 0.2 ns step cap ran the first cut through, but with en at 0.5 us a 2 ns cap stopped it at the VCO's first edge, and the divided VCO stopped it even with the 0.2 ns cap (run LC0, at 1.10 us). The cause is ngspice's charge tolerance: the default chgtol of 1e-14 C is more than a femtofarad node holds, so the truncation-error control lets a step of a nanosecond cross the edges of the ring and of the kit cells, and the latch or flop that the edge reaches switches inside the step. Every run now uses chgtol = 1e-16 C, and the whole-circuit decks run at reltol = 1e-3 with a 0.2 ns cap; at 2e-3 the load and step runs at tt and fast_hot still stopped, between 0.9 and 1.9 us.
 
 No-load start-up overshoot
    The soft start paced the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharged it, over milliseconds (idle bench, run idle_tt). The soft start now lifts the divider tap with a decaying current, so the loop regulates the output along a rising target, and a 0.2 pF feedforward capacitor across the divider removes the tap's 140 ns lag. At no load the output now peaks at 2.018 V (+0.9 %) at tt (run IC3).
@@ -76,7 +76,7 @@ VCO short of the 0.5 mA rate at slow_cold
    At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
 
 VCO stops abruptly at fast_hot
-   At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet.
+   At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet. The whole circuit shows it: at fast_hot and 0.5 mA the output cycles between 1.87 and 2.12 V with vctrl held near 0.98 V at the cliff, so the load measurement refuses its window (58.8 mV/us of drift; load run of the CI attempt on commit 875ba49).
 
 Benches
 -------

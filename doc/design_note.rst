@@ -76,9 +76,11 @@ Speed
       * - q_r3c16, q_r2c16
         - final blocks to 1.75 us; chgtol 1e-16 at reltol 1e-3 and 2e-3
         - 
-        - 630 s against 457 s for the same 1.75 us: reltol 2e-3 saves 27 %, and the output at 1.5 to 1.75 us agrees within 0.2 mV
+        - 630 s against 457 s for the same 1.75 us: reltol 2e-3 saves 27 %, and the output at 1.5 to 1.75 us agrees within 0.2 mV, but reltol 2e-3 stopped longer runs
 
-   The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives some of it back, because the small nodes now steer the step: at reltol 2e-3 the whole circuit costs about 10 CPU minutes a pumping microsecond at tt, against the target of 7, so the speed target is missed. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts).
+   The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives more than that back, because the small nodes now steer the step: at reltol 1e-3 the whole circuit costs about 14 CPU minutes a pumping microsecond at tt (run LC3), against the target of 7, so the speed target is missed. reltol 2e-3 saved 27 % to 1.75 us (runs q_r3c16 and q_r2c16), but in the first CI attempt on this circuit it stopped the load and step runs at tt and fast_hot with "timestep too small" between 0.9 and 1.9 us, so the decks stay at 1e-3. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts).
+
+   At this cost the 8 us step run needs about 100 CPU minutes, more than CI can give it beside the other whole-circuit runs inside its limit, so CI ends it and the step rows stay open; `make heavy` runs it to its end.
 
 Run lengths
-   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. At 0.5 mA the loop's slow tail still moves the output by 2.75 mV/us 3 us after en at tt (run LC3), above the 2 mV/us the load measurement accepts, so the load run lasts 4.5 us and measures its last 0.5 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.
+   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. At 0.5 mA the loop's slow tail still moves the output by 2.75 mV/us 3 us after en at tt (run LC3), above the 2 mV/us the load measurement accepts, so the load run lasts 4.5 us and measures its last 0.5 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. The restep run removes the load at 2 us and brings it back at 3.4 us, and the en_toggle run takes en low from 2 to 4 us, each as short as its rows allow. CI runs the load, idle and ramp benches. The step, restep and en_toggle benches are in signoff/heavy.toml for `make heavy`, because with them CI would pass its 120 minutes: in the CI attempt on commit 875ba49 the en_toggle run at fast_hot ended with the output still out of its band (the fast_hot cycling of the VCO), and the step runs were ended by their budget. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.

@@ -1,6 +1,6 @@
 # Geldub
 
-Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turns the 1.2 V core supply into a trimmed 2.0 V rail for up to 0.5 mA, with no inductor. Four cross-coupled (Favrat) doubler cells run 45 degrees apart, and their output switches are driven so that each conducts only while its bottom plate is high, which stops reverse current at the phase edges. A five-transistor OTA sets the rate of a current-starved ring VCO, and two 2-bit Johnson counters of kit standard cells turn the VCO into the eight phases.
+Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turns the 1.2 V core supply into a trimmed 2.0 V rail for up to 0.5 mA, with no inductor. Four cross-coupled (Favrat) doubler cells run 45 degrees apart, and their output switches are driven so that each conducts only while its bottom plate is high, which stops reverse current at the phase edges. A five-transistor OTA sets the rate of a current-starved ring VCO, divided by two for a 50 % clock, and a ring of four kit latches turns the clock into the eight phases. A soft start lifts the divider tap when the doubler is enabled, so the loop brings the output up along a rising target at every load.
 
 ```
  vref ──────────────┐                                 ┌──────────── vout (2.0 V, 0 to 0.5 mA)
@@ -8,30 +8,30 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
                     │ vfb                             ├── output cap 120 pF, precharge switch (vin to vout)
                     ▼                                 │
    bias ──────────► ota ──vctrl──► vco ──clk──► phase_gen ──► 4 x (cap_driver, switch_cell, 2 x 12 pF)
-                      soft_start ──┘     en ──►    ▲ plate sense                       │
+     en ──► soft_start ──► vfb           en ──►    ▲ plate sense                       │
                                                    └───────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. The run that made each is named beside it: the CI run of `make test` on a clean clone, or a run of `signoff sim` (build/signoff/NAME) for the block benches; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. The whole-circuit figures come from the CI attempt on commit 875ba49 (`.ci/run` on a clean clone, stopped by hand after about 100 minutes, see below); the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 2.001 V | not measured | 2.021 V | CI run (load at tt and fast_hot) |
-| untrimmed error | within 3.5 % | +0.05 % | not measured | +1.06 % | as above |
-| ripple at 0.5 mA | at most 20 mV | 11.3 mV | not measured | 26.7 mV, missed | as above |
-| efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.5 % | not measured | 68.0 % | as above |
-| reverse charge | at most 5 % | 0.19 % | not measured | 2.04 % | as above |
-| no-load input current | at most 200 uA | not measured: the idle run overshoots to 2.32 V and never regulates | not run | not run | CI run (idle at tt) |
-| step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not measured yet | not measured | not measured | |
-| start-up to 1.96 V | at most 25 us | not measured yet | not measured | not measured | |
+| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 2.0005 V | not finished in that attempt | cycles between 1.87 and 2.12 V, refused | load |
+| untrimmed error | within 3.5 % | +0.03 % | as above | as above | load |
+| ripple at 0.5 mA | at most 20 mV | 8.0 mV | as above | as above | load |
+| efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.3 % | as above | as above | load |
+| reverse charge | at most 5 % | 0.16 % | as above | as above | load |
+| well minus gate (DR4) | at most 0.1 V | 0.018 V | as above | | load |
+| no-load input current | at most 200 uA | 14.2 uA (output 2.014 V) | | | idle |
+| start-up to 1.96 V | at most 25 us | 11.9 us | not finished in that attempt | 11.1 us | ramp |
+| start-up overshoot | at most 3 % | 0.19 % | as above | 1.11 % | ramp |
+| lowest top plate at start-up (DR6) | at least -0.3 V | 0.0 V | as above | 0.0 V | ramp |
+| step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not run in CI | not run in CI | not run in CI | make heavy |
 | trimmed error, phase margin, noise, model agreement | | model not built | | | |
-| output-switch edge margins (DR1) | at least 0 ns | 0.84 / 1.04 ns | 0.92 / 1.17 ns | 0.78 / 1.01 ns | switch_timing |
-| charge-switch edge margins (DR1) | at least 0 ns | 0.83 / 0.71 ns | 0.96 / 0.82 ns | 0.70 / 0.69 ns | switch_timing |
-| vctrl clamp above the VCO stop (DR2) | at least 0 V | 0.163 V | 0.145 V | 0.046 V | vco |
-| top plate at the end of its charge phase (DR5) | within 30 mV of vin at slow_cold | -27 mV | -12 mV | -76 mV | switch_charge |
-| largest hv gate stress (DR5) | at most 3.3 V | 2.556 V | 2.528 V | 2.552 V | switch_charge |
+
+At fast_hot the divided VCO stops abruptly just above its stop point, and the loop cycles there (design failures). The load bench at tt costs about 14 CPU minutes a pumping microsecond (design note, simulation); the first cut cost 19.
 
 ## Running it
 
@@ -40,9 +40,9 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
     make sim     # the doubler at the typical corner, 0.5 mA, with its figures
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. The CI attempt on commit 875ba49 ran the step, restep and en_toggle benches beside the others and was stopped by hand after about 100 minutes, when its schedule showed that it would pass CI's 120 minutes; this configuration leaves those three out, and its own CI time has not been measured yet.
 
-CI aims at 30 minutes but takes much longer, because a whole-circuit run costs 10 to 25 CPU minutes a simulated microsecond once the pump runs. Each whole-circuit bench has a time budget in `signoff/geldub.toml`, the runs that do not finish inside it are on the open list, and `make heavy` runs every whole-circuit bench at every corner to its end. `.ci/run` prints the wall time of `make test` at its end: 5883 s (98 minutes) on this machine's eight cores in the CI run on a clean clone, which ended in SIGNOFF OPEN.
+A whole-circuit run takes one time step for about 840 devices, and once the pump runs a simulated microsecond costs about 14 CPU minutes at tt (design note, simulation). CI runs the load, idle and ramp benches at every corner that their rows name. The step, restep and en_toggle benches would take it past its limit, so they live in `signoff/heavy.toml`, their rows are on the open list, and `make heavy` runs them at every corner, one run a core.
 
 ## Layout of the repository
 
@@ -50,6 +50,6 @@ CI aims at 30 minutes but takes much longer, because a whole-circuit run costs 1
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; `geldub.spice` and `phase_gen.spice` are typed out by the scripts beside them |
 | benches/ | ngspice decks, the shared fixture and `measure.py`, which reads the whole-circuit waveforms |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the open list, and heavy.toml with the whole-circuit benches that CI leaves out |
 | tests/ | unit tests of the measurement code and of the MIM budget |
 | doc/ | design note, design review, design failures |
