@@ -72,6 +72,9 @@ Soft start hid the target under vin
 Slow tail after the start-up
    At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased.
 
+Soft start target slowed by the feedforward capacitor
+   The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. That capacitor and the OTA gate put about 0.5 pF on vfb behind the tap's half megohm, so the lift left on vfb when the source turns off decays with a time constant of 0.25 us at tt and 0.42 us at slow_cold, where rhigh is highest. The target now reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic), against the 1.5 us of the project's row. A faster ramp hardly helps: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us, because about 1.1 us of it is the tap's own decay. The row stays open. The fix must shorten that decay without undoing the feedforward, for example by taking the lift away through the tap at a lower impedance once en has risen.
+
 VCO short of the 0.5 mA rate at slow_cold
    At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
 
@@ -92,6 +95,12 @@ Duty measured with a drifting rate
 
 Stop searched from a parked ring
    A stop point found by starting each trial with the ring parked still showed clk edges when the ring arrived running (9 edges at fast_hot). Every trial now starts with the ring running from vctrl = 0.5 V.
+
+soft_start bench ran a VCO for half an hour
+   The soft_start bench carried the VCO only to print when clk started, and the ring then ran at its ceiling for 5 us, so the bench took 1467 s at fast_hot and 2115 s at tt in the CI run on commit afbadb1. The VCO is out of the bench, which now takes 2 to 3 seconds at every corner, and the target, read from the copy held at 2.0 V, moved by 4 ns at tt and at fast_hot.
+
+soft_start bench withheld its figures
+   The bench repeated the limits of its two rows and quit with an error when the target was late, so the leakage row printed no figure either. It now fails only on a run that ends early or on a target that never moves, and the rows judge the figures.
 
 Loop DC bench singular
    A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.
