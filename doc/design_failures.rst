@@ -70,13 +70,13 @@ Soft start hid the target under vin
    The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.
 
 Slow tail after the start-up
-   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased.
+   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). The OTA's small current into the 3.75 pF compensation moves vctrl by only about 10 mV/us at a 10 mV output error, so the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. The fix is more loop gain at small errors at the slow corner, checked against the phase margin once the model exists. It is not built yet.
 
 Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. That capacitor and the OTA gate put about 0.5 pF on vfb behind the tap's half megohm, so the lift left on vfb when the source turns off decays with a time constant of 0.25 us at tt and 0.42 us at slow_cold, where rhigh is highest. The target now reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic), against the 1.5 us of the project's row. A faster ramp hardly helps: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us, because about 1.1 us of it is the tap's own decay. The row stays open. The fix must shorten that decay without undoing the feedforward, for example by taking the lift away through the tap at a lower impedance once en has risen.
 
 VCO short of the 0.5 mA rate at slow_cold
-   At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
+   At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope (vco bench). The whole circuit at 0.5 mA does not reach that floor yet, as it sits at vctrl = 0.50 V. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
 
 VCO stops abruptly at fast_hot
    At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet. The whole circuit shows it: at fast_hot and 0.5 mA the output cycles between 1.87 and 2.12 V with vctrl held near 0.98 V at the cliff, so the load measurement refuses its window (58.8 mV/us of drift; load run of the CI attempt on commit 875ba49).

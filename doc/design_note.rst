@@ -78,7 +78,7 @@ Speed
         - 
         - 630 s against 457 s for the same 1.75 us: reltol 2e-3 saves 27 %, and the output at 1.5 to 1.75 us agrees within 0.2 mV, but reltol 2e-3 stopped longer runs
 
-   The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives more than that back, because the small nodes now steer the step: at reltol 1e-3 the whole circuit costs about 14 CPU minutes a pumping microsecond at tt (run LC3), against the target of 7, so the speed target is missed. reltol 2e-3 saved 27 % to 1.75 us (runs q_r3c16 and q_r2c16), but in the first CI attempt on this circuit it stopped the load and step runs at tt and fast_hot with "timestep too small" between 0.9 and 1.9 us, so the decks stay at 1e-3. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts).
+   The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives more than that back, because the small nodes now steer the step: at reltol 1e-3 the whole circuit costs about 14 CPU minutes a pumping microsecond at tt (run LC3), against the target of 7, so the speed target is missed. reltol 2e-3 saved 27 % to 1.75 us (runs q_r3c16 and q_r2c16), but in the first CI attempt on this circuit it stopped the load and step runs at tt and fast_hot with "timestep too small" between 0.9 and 1.9 us, so the decks stay at 1e-3. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts). A looser truncation-error factor on top of chgtol 1e-16 stops the run too: trtol = 14 stopped the load run at tt with "timestep too small" at 2.13 us and trtol = 30 at 0.92 us (runs E1 and E2), so trtol stays at its default of 7. In the load run at tt, 44 % of the attempted time points are rejected (147,077 accepted and 64,786 rejected to 4.5 us, CI run on commit afbadb1), and the median step while the pump runs is 10 ps (run LC3), because some edge of the ring, the phase latches, the level shifters or the plates is always in progress.
 
    At this cost the 8 us step run needs about 100 CPU minutes, more than CI can give it beside the other whole-circuit runs inside its limit, so CI ends it and the step rows stay open; `make heavy` runs it to its end.
 
