@@ -70,16 +70,25 @@ Soft start hid the target under vin
    The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.
 
 Slow tail after the start-up
-   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). The OTA's small current into the 3.75 pF compensation moves vctrl by only about 10 mV/us at a 10 mV output error, so the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. The fix is more loop gain at small errors at the slow corner, checked against the phase margin once the model exists. It is not built yet.
+   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. The fix is more loop gain at small errors at the slow corner, checked against the phase margin once the model exists. It is not built yet.
 
 Soft start target slowed by the feedforward capacitor
-   The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. That capacitor and the OTA gate put about 0.5 pF on vfb behind the tap's half megohm, so the lift left on vfb when the source turns off decays with a time constant of 0.25 us at tt and 0.42 us at slow_cold, where rhigh is highest. The target now reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic), against the 1.5 us of the project's row. A faster ramp hardly helps: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us, because about 1.1 us of it is the tap's own decay. The row stays open. The fix must shorten that decay without undoing the feedforward, for example by taking the lift away through the tap at a lower impedance once en has risen.
+   The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off now decays with a time constant of 0.42 us at slow_cold. That was read from vfb in a soft_start run with a 0.25 pF ramp capacitor (schematic, run build/lead/ss/12.5-slow_cold), where the source current is under 2 nA from 0.7 us after en. The target reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helps: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us, because about 1.1 us of it is the tap's own decay. The row stays open. The fix must shorten that decay without undoing the feedforward, for example by taking the lift away through the tap at a lower impedance once en has risen.
 
 VCO short of the 0.5 mA rate at slow_cold
    At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope (vco bench). The whole circuit at 0.5 mA does not reach that floor yet, as it sits at vctrl = 0.50 V. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
 
 VCO stops abruptly at fast_hot
    At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet. The whole circuit shows it: at fast_hot and 0.5 mA the output cycles between 1.87 and 2.12 V with vctrl held near 0.98 V at the cliff, so the load measurement refuses its window (58.8 mV/us of drift; load run of the CI attempt on commit 875ba49).
+
+VCO repair outside the tree
+   A VCO repair is saved as a patch for the next change (build/vco4/vco_repair.patch), with matched starve mirrors, a keeper switched by ring2 and a thick-oxide offset device. It passes the vco bench at every corner and regulates the load run at fast_hot (schematic, runs build/vco4/vco-*3 and a clone with the patch). These failures were met while building it:
+
+   - Even with matched mirrors the starved stages settled at a mid-rail balance point near the stop, and the copy stage lost its swing first. The keeper is now switched by ring2, so it regenerates, and the NAND takes ring2 directly.
+   - A fixed 0.4 uA offset from a thin-oxide device brought the stage current to zero at full slope at slow_cold. A thick-oxide offset device near its threshold acts at fast_hot only.
+   - With the offset gone the tt ceiling rose to 424 MHz, and the 0.5 um NAND swung only to 0.66 V, so the divider stopped at vctrl 0 and 0.2 V. The NAND now has short devices.
+   - With the matched mirrors the gain at tt rose to 732 MHz/V. A 350 um XRDEG and a 32 um XCTL bring it to 608 MHz/V and keep 186 MHz at vctrl 0.35 V at slow_cold.
+   - The load run at tt with the patch stopped with "timestep too small" at 3.53 us, and at no load the output parks at 2.062 V (+3.1 %). Both are open, so the patch is not in the tree.
 
 Benches
 -------
@@ -100,7 +109,10 @@ soft_start bench ran a VCO for half an hour
    The soft_start bench carried the VCO only to print when clk started, and the ring then ran at its ceiling for 5 us, so the bench took 1467 s at fast_hot and 2115 s at tt in the CI run on commit afbadb1. The VCO is out of the bench, which now takes 2 to 3 seconds at every corner, and the target, read from the copy held at 2.0 V, moved by 4 ns at tt and at fast_hot.
 
 soft_start bench withheld its figures
-   The bench repeated the limits of its two rows and quit with an error when the target was late, so the leakage row printed no figure either. It now fails only on a run that ends early or on a target that never moves, and the rows judge the figures.
+   The bench repeated the limits of its two rows and quit with an error when the target was late, so the leakage row printed no figure either. It still fails on a run that ends early, on less than 0.1 uA into vfb at en, on a target that starts more than 0.2 V above vin, never falls short or is still 0.1 % short at the end. The two rows now judge the figures against their limits.
+
+Truncated runs read as whole
+   The whole-circuit decks write their waveform even when the transient stops early, and measure.py reads the last 0.5 us of what was written. The load run at tt with the VCO patch stopped at 3.53 us and was refused only because its output still moved. The fix is an end-time check in each deck before the waveform is written (open list, whole_circuit_end_check).
 
 Loop DC bench singular
    A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.

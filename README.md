@@ -14,7 +14,7 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. The whole-circuit figures come from `.ci/run` on a clean clone of commit 9a1cb2f (this machine, 8 cores), which reproduced every figure that a run on commit afbadb1 printed and the tt figures of the CI attempt on commit 875ba49 to the last digit; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. The whole-circuit figures come from `.ci/run` on a clean clone of commit 9a1cb2f (this machine, 8 cores), which reproduced every figure that a run on commit afbadb1 printed and the tt figures of the CI attempt on commit 875ba49 to the last digit; the block-bench figures (soft start, switch timing) come from the same run; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
