@@ -82,7 +82,7 @@ VCO stops abruptly at fast_hot
    At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet. The whole circuit shows it: at fast_hot and 0.5 mA the output cycles between 1.87 and 2.12 V with vctrl held near 0.98 V at the cliff, so the load measurement refuses its window (58.8 mV/us of drift; load run of the CI attempt on commit 875ba49).
 
 VCO repair outside the tree
-   A VCO repair is saved as a patch for the next change (build/vco4/vco_repair.patch), with matched starve mirrors, a keeper switched by ring2 and a thick-oxide offset device. It passes the vco bench at every corner and regulates the load run at fast_hot (schematic, runs build/vco4/vco-*3 and a clone with the patch). These failures were met while building it:
+   A VCO repair is saved as a patch for the next change (build/vco4/vco_repair.patch), with matched starve mirrors, a keeper switched by ring2 and a thick-oxide offset device. It passes the vco bench at every corner and regulates the load run at fast_hot (schematic, runs ``build/vco4/vco-tt3``, ``vco-slow_cold3``, ``vco-fast_hot3`` and a clone with the patch). These failures were met while building it:
 
    - Even with matched mirrors the starved stages settled at a mid-rail balance point near the stop, and the copy stage lost its swing first. The keeper is now switched by ring2, so it regenerates, and the NAND takes ring2 directly.
    - A fixed 0.4 uA offset from a thin-oxide device brought the stage current to zero at full slope at slow_cold. A thick-oxide offset device near its threshold acts at fast_hot only.
