@@ -123,14 +123,14 @@ let vs = v(vsup)[0]
 let half = vs/2
 set half = "$&half"
 set fcell = 16
-set vg = 0.68
+set vg = 0.79
 if vs < 1.17
   set fcell = 40
-  set vg = 0.45
+  set vg = 0.42
 end
 if vs > 1.26
   set fcell = 8
-  set vg = 1.0
+  set vg = 0.95
 end
 let fclk = 4*$fcell
 set fclk = "$&fclk"
@@ -157,8 +157,8 @@ while $pass < 5
   let nl = length(ck)
   let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 300n)) * (nl-1)
   let fn = 0
-  if nr >= 4
-    let nlast = floor(nr)
+  if nr > 3.5
+    let nlast = floor(nr + 0.5)
     meas tran t1 when v(clk)=$half rise=1 td=300n
     meas tran t2 when v(clk)=$half rise=$&nlast td=300n
     let fn = (nlast-1)/(t2-t1)/1e6
@@ -198,10 +198,12 @@ echo "vctrl_v = $vg"
 echo "clk_mhz = $fnow"
 
 * full run: the precharge count, then whole cell periods
+* At slow_cold pre_on falls about 3.3 cell periods after en, because the VCO
+* takes some 80 ns to start, so the run holds twelve.
 alterparam vset = $vg
 alterparam tpg = 20e-9
 let tcell = 1/($fcell*1e6)
-let tstop = 20e-9 + 9*tcell
+let tstop = 20e-9 + 12*tcell
 set tcell = "$&tcell"
 set tstop = "$&tstop"
 reset
@@ -218,7 +220,7 @@ let tcell = $tcell
 let hi = v(pre_on) gt $half
 let nl = length(hi)
 let nprefall = mean(((hi[1,nl-1] - hi[0,nl-2]) lt -0.5) * (time[1,nl-1] gt 20n)) * (nl-1)
-if nprefall < 1
+if nprefall < 0.5
   echo "error: pre_on never falls"
   set fail = 1
 end
@@ -232,7 +234,7 @@ if $fail = 0
       let hi = v(plate_$side$k) gt $half
       let nl = length(hi)
       let nrise = mean(((hi[1,nl-1] - hi[0,nl-2]) gt 0.5) * (time[1,nl-1] gt tw)) * (nl-1)
-      if nrise < 3
+      if nrise < 2.5
         echo "error: plate_$side$k has fewer than three rising edges in the window"
         set fail = 1
       end

@@ -10,7 +10,10 @@ Cload load 0 10p
 * The output reaches its target about 1.5 us after en, and the loop's slow tail
 * then needs some 2 us more before it moves by under 2 mV/us; the last 0.5 us is
 * measured.
-.tran 1n 4.5u 0 0.2n uic
+* The step cap is 50 ps here. With the 0.2 ns cap of the other decks the tt run
+* stopped with "timestep too small" at 3.53 us, on a clock edge of the VCO's
+* divider flop; 50 ps costs about 10 % more.
+.tran 1n 4.5u 0 50p uic
 
 .control
 set num_threads=1

@@ -112,8 +112,8 @@ foreach fgoal $ftarget
     let nl = length(ck)
     let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 500n)) * (nl-1)
     let fn = 0
-    if nr >= 4
-      let nlast = floor(nr)
+    if nr > 3.5
+      let nlast = floor(nr + 0.5)
       meas tran t1 when v(clk_fit)=$half rise=1 td=500n
       meas tran t2 when v(clk_fit)=$half rise=$&nlast td=500n
       let fn = (nlast-1)/(t2-t1)/1e6
@@ -178,11 +178,14 @@ end
 rusage all
 
 * DC transfer of the loop: vfb swept, the VCO on the OTA output with en high
+* The sweep starts at vfb = 1.0 V, with vctrl at its bottom, because an upward
+* sweep loses the DC solution through the ring's balance point near 0.9 V at
+* slow_cold.
 alterparam enloop = 1
 alterparam enfit = 0
 reset
 destroy all
-dc Vfb 0.7 1.0 0.1m
+dc Vfb 1.0 0.7 -0.1m
 let off = (v(vfb) - v(vref))*1e3
 let vmin = vecmin(v(vctrl))
 let vmax = vecmax(v(vctrl))

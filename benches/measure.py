@@ -322,6 +322,13 @@ def toggle_figures(table, tops, band_pct=1.0, span=0.5e-6):
 
 # Command line
 
+def check_end(table, end):
+    """A run that stops early (ngspice's 'timestep too small') still writes its table."""
+    last = float(table["time"][-1])
+    if last < end * (1 - 1e-6):
+        raise MeasureError(f"the table ends at {last * 1e6:.4g} us, before the run's end at {end * 1e6:.4g} us")
+
+
 def window_start(table, args):
     """Start of the measured window, given outright or as a length before the end of the run."""
     if args.start is not None:
@@ -341,7 +348,14 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=1.96, help="start-up target, V")
     parser.add_argument("--switches", default="", help="comma-separated switch-current columns")
     parser.add_argument("--tops", default="", help="comma-separated top-plate columns")
+    parser.add_argument("--end", type=float, required=True,
+                        help="stop time of the deck's transient, s; a table that ends earlier is from a run that stopped")
     args = parser.parse_args(argv)
+
+    def read(needed):
+        table = read_table(args.table, needed)
+        check_end(table, args.end)
+        return table
 
     switches = [name for name in args.switches.split(",") if name]
     tops = [name for name in args.tops.split(",") if name]
@@ -351,27 +365,27 @@ def main(argv=None):
         if args.bench == "load":
             if not switches:
                 raise MeasureError("load needs --switches")
-            table = read_table(args.table, ["vout", "iout", "vin", "ivin", "vdd", "ivdd", "marker"] + switches)
+            table = read(["vout", "iout", "vin", "ivin", "vdd", "ivdd", "marker"] + switches)
             figures = load_figures(table, window_start(table, args), switches)
         elif args.bench == "idle":
-            table = read_table(args.table, ["ivin", "ivdd", "vout"])
+            table = read(["ivin", "ivdd", "vout"])
             figures = idle_figures(table, window_start(table, args))
         elif args.bench == "step":
             if args.step is None:
                 raise MeasureError("step needs --step")
-            figures = step_figures(read_table(args.table, ["vout", "marker"]), args.step)
+            figures = step_figures(read(["vout", "marker"]), args.step)
         elif args.bench == "ramp":
             if not tops:
                 raise MeasureError("ramp needs --tops")
-            figures = ramp_figures(read_table(args.table, ["vout"] + tops), args.target, tops)
+            figures = ramp_figures(read(["vout"] + tops), args.target, tops)
         elif args.bench == "restep":
             if not tops or args.step is None:
                 raise MeasureError("restep needs --tops and --step")
-            figures = restep_figures(read_table(args.table, ["vout"] + tops), args.step, tops)
+            figures = restep_figures(read(["vout"] + tops), args.step, tops)
         else:
             if not tops:
                 raise MeasureError("toggle needs --tops")
-            figures = toggle_figures(read_table(args.table, ["vout", "marker", "en"] + tops), tops)
+            figures = toggle_figures(read(["vout", "marker", "en"] + tops), tops)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -73,22 +73,27 @@ Slow tail after the start-up
    At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. The fix is more loop gain at small errors at the slow corner, checked against the phase margin once the model exists. It is not built yet.
 
 Soft start target slowed by the feedforward capacitor
-   The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off now decays with a time constant of 0.42 us at slow_cold. That was read from vfb in a soft_start run with a 0.25 pF ramp capacitor (schematic, run build/lead/ss/12.5-slow_cold), where the source current is under 2 nA from 0.7 us after en. The target reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helps: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us, because about 1.1 us of it is the tap's own decay. The row stays open. The fix must shorten that decay without undoing the feedforward, for example by taking the lift away through the tap at a lower impedance once en has risen.
+   The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
 
 VCO short of the 0.5 mA rate at slow_cold
-   At slow_cold the divided VCO gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, where 0.5 mA needs 160 MHz, because the reference's degeneration leaves the slow corner on its gain slope (vco bench). The whole circuit at 0.5 mA does not reach that floor yet, as it sits at vctrl = 0.50 V. The fix is a shorter degeneration resistor (about 12 % more control current), with kvco then checked against the compensation. It is not built yet.
+   At slow_cold the divided VCO gave 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, because the reference's degeneration left the slow corner on its gain slope (vco bench). The repaired VCO gives 186 MHz there, and the 0.5 mA rate at slow_cold (83 MHz) needs vctrl = 0.61 V (loop_dc bench).
 
-VCO stops abruptly at fast_hot
-   At fast_hot clk goes from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reaches zero, so the 0.1 mA and 0.5 mA rates both lie in that window and the loop could only switch the VCO on and off there. The PMOS starve current is 1.85 to 3.6 times the NMOS one, because the mirror pairs have unequal geometry and drift apart in weak inversion; the ring's swing shrinks towards vdd and no longer crosses the NAND's threshold, while the ring itself still runs. The fix is matched mirror geometry, so that the ring swings rail to rail down to its stop, and then a keeper just above the leakage. It is not built yet. The whole circuit shows it: at fast_hot and 0.5 mA the output cycles between 1.87 and 2.12 V with vctrl held near 0.98 V at the cliff, so the load measurement refuses its window (58.8 mV/us of drift; load run of the CI attempt on commit 875ba49).
+VCO stopped abruptly at fast_hot
+   At fast_hot clk went from about 60 MHz to zero within some 20 mV, about 130 mV before the starve current reached zero, so the loop could only switch the VCO on and off there: the output cycled between 1.87 and 2.12 V with vctrl near 0.98 V (load run of the CI attempt on commit 875ba49). The PMOS starve current was 1.85 to 3.6 times the NMOS one, because the mirror pairs had unequal geometry and drifted apart in weak inversion, so the ring's swing shrank towards vdd and no longer crossed the NAND's threshold. Every mirror is now built from the same 0.3/0.5 um finger, and the load run at fast_hot regulates.
 
-VCO repair outside the tree
-   A VCO repair is saved as a patch for the next change (build/vco4/vco_repair.patch), with matched starve mirrors, a keeper switched by ring2 and a thick-oxide offset device. It passes the vco bench at every corner and regulates the load run at fast_hot (schematic, runs ``build/vco4/vco-tt3``, ``vco-slow_cold3``, ``vco-fast_hot3`` and a clone with the patch). These failures were met while building it:
+VCO repair
+   These failures were met while building the repaired VCO (vco bench, schematic, runs build/vco4/vco-CORNER):
 
    - Even with matched mirrors the starved stages settled at a mid-rail balance point near the stop, and the copy stage lost its swing first. The keeper is now switched by ring2, so it regenerates, and the NAND takes ring2 directly.
    - A fixed 0.4 uA offset from a thin-oxide device brought the stage current to zero at full slope at slow_cold. A thick-oxide offset device near its threshold acts at fast_hot only.
    - With the offset gone the tt ceiling rose to 424 MHz, and the 0.5 um NAND swung only to 0.66 V, so the divider stopped at vctrl 0 and 0.2 V. The NAND now has short devices.
    - With the matched mirrors the gain at tt rose to 732 MHz/V. A 350 um XRDEG and a 32 um XCTL bring it to 608 MHz/V and keep 186 MHz at vctrl 0.35 V at slow_cold.
-   - The load run at tt with the patch stopped with "timestep too small" at 3.53 us, and at no load the output parks at 2.062 V (+3.1 %). Both are open, so the patch is not in the tree.
+
+Load run stopped at the divider flop's clock edge
+   With the repaired VCO the load run at tt stopped with "timestep too small" at 3.53 us, reported at node vin, at the same time in two runs (build/s25/D1 and a clone with the repair). The run saved the ring and divider nodes, and at that instant buf2 falls and the divider flop's clock starts to rise. Relaxed tolerances (vntol 5e-5, abstol 1e-11, rshunt 1e11) stopped it earlier, at 1.97 us (run build/s25/V2). A 50 ps step cap ran through to 4.5 us (run build/s25/V3, 3,944 CPU s) and reached each point about 10 % later in CPU time than the 0.2 ns run that stopped, so the load deck caps its step at 50 ps.
+
+Light-load offset of the loop
+   The loop_dc bench found vfb - vref at the 0.1 mA rate of 13.1 mV at tt, 11.5 mV at slow_cold and 21.4 mV at fast_hot (schematic, runs build/ota5/base_loop_dc_CORNER), where 6 mV is the project's row. The OTA's gain collapsed at the top of its output range: the 3u/4u mirror load ran in strong inversion with its mirror node near 0.6 V, so at light load the output branch had only 0.21 to 0.37 V and sat near triode. A wide, short load near weak inversion (20u/2.5u) raises the mirror node and lowers the saturation voltage, and the offset fell to 9.0, 8.6 and 7.2 mV. The rest is the 50 to 78 nA that the VCO's vctrl clamp draws just below its onset at the 0.1 mA point, which costs I/gm of 6 to 7 mV at vfb; in a run with a VCO copy without the clamp the old OTA gave 5.8 mV at tt (build/ota5/scratch). The same current sets the no-load output: parked just above the stop, the VCO's clamp draws about 140 nA at tt, which holds vfb some 14 mV above vref, and the idle run reads 2.046 V at 2.5 to 4 us (run build/s25/r2-idle-oldss). The row stays open: the clamp's onset must move up, or its leakage at the light-load vctrl come down, without losing its margin over the stop.
 
 Benches
 -------
@@ -112,7 +117,7 @@ soft_start bench withheld its figures
    The bench repeated the limits of its two rows and quit with an error when the target was late, so the leakage row printed no figure either. It still fails on a run that ends early, on less than 0.1 uA into vfb at en, on a target that starts more than 0.2 V above vin, never falls short or is still 0.1 % short at the end. The two rows now judge the figures against their limits.
 
 Truncated runs read as whole
-   The whole-circuit decks write their waveform even when the transient stops early, and measure.py reads the last 0.5 us of what was written. The load run at tt with the VCO patch stopped at 3.53 us and was refused only because its output still moved. The fix is an end-time check in each deck before the waveform is written (open list, whole_circuit_end_check).
+   The whole-circuit decks write their waveform even when the transient stops early, and measure.py read the last 0.5 us of what was written. The load run at tt with the VCO repair stopped at 3.53 us and was refused only because its output still moved. measure.py now takes the run's stop time (--end) and refuses a table that ends before it, and a unit test holds this.
 
 Loop DC bench singular
    A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.

@@ -27,13 +27,13 @@ Divider
    An rhigh string of about 2 MOhm with sixteen taps and a binary tree of transmission gates gives vfb = 0.4 vout at code 8 and 0.5 % of the output a code. The gates only see tap voltages near 0.8 V. Segments are 2 um wide, which holds every code step between 0.48 and 0.52 % under mismatch (divider bench). The strings above and below the taps are one folded rhigh device each (17 and 11 bends), so the divider holds 19 rhigh devices where it had 47, and every time step of a whole-circuit run evaluates 28 fewer. The code-8 ratio moved from 0.39997 to 0.39996.
 
 OTA and compensation
-   A five-transistor OTA with a long NMOS pair (2u/16u, gm about 10 uS at 1.5 uA a side) drives vctrl. Compensation is an rhigh resistor of about 78 kOhm in series with 3.75 pF to vss. Its DC gain is only 32 dB at tt and slow_cold and 24 dB at fast_hot (ota_dc bench), below the 40 dB that the trim budget assumed; the product of OTA gain and VCO gain is 13 to 25 GHz/V against a target of 20 GHz/V, so the finite-gain term of the trimmed error is still open until the model is built.
+   A five-transistor OTA with a long NMOS pair (2u/16u, gm about 10 uS at 1.5 uA a side) drives vctrl. Compensation is an rhigh resistor of about 78 kOhm in series with 3.75 pF to vss. The loop works with vctrl high, 0.8 to 1.1 V at tt and fast_hot, because the VCO's rate falls as vctrl rises and light loads need low rates. The mirror load is wide and short (20u/2.5u, gm/Id about 20), so its saturation voltage is 0.12 to 0.15 V and the output branch stays saturated with 0.21 V across it at fast_hot and 0.1 mA. With the old 3u/4u load the gain collapsed there: vfb - vref at the 0.1 mA rate was 13.1, 11.5 and 21.4 mV at tt, slow_cold and fast_hot, and is now 9.0, 8.6 and 7.2 mV; at the 0.5 mA rate it is 0.1, -2.1 and -2.5 mV (loop_dc bench, schematic, runs build/ota5/base_loop_dc_CORNER and final_loop_dc_CORNER). What is left at 0.1 mA is mostly the 50 to 78 nA that the VCO's vctrl clamp draws at that point, which costs I/gm of 6 to 7 mV whatever the OTA's gain (design failures). The mirror pole fell from about 30 MHz to 13 MHz (ota_ac bench), still far above the loop's crossover near 0.7 MHz.
 
 VCO
-   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. A Vgs/R reference caps the ceiling, and a keeper on one ring node parks the ring near its stop. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it. The rate needed at 0.5 mA is about 64 MHz at tt and 160 MHz at slow_cold. Two faults of the divided VCO are open (design failures): at slow_cold it gives 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, and at fast_hot its rate falls from about 60 MHz to zero within some 20 mV above the stop, because the ring's swing shrinks towards vdd.
+   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 182 kOhm rppd degeneration resistor and a 32 um control PMOS in weak inversion, so the gain is 608 MHz/V at tt, 405 at slow_cold and 344 at fast_hot. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias, just above its threshold, offsets the control current at fast_hot only, so the stop stays under the clamp there while the rate still falls softly to the stop at tt and slow_cold. A Vgs/R reference caps the ceiling (424 MHz at tt, 292 MHz at slow_cold, 209 MHz at fast_hot), and a PMOS follower clamps vctrl 0.100, 0.055 and 0.104 V above the stop, so a light load parks the VCO without winding the OTA far past it. At the 0.5 mA rate vctrl sits at 0.82 V at tt and 0.61 V at slow_cold (loop_dc bench). The block has 80 transistors. The vco bench prints these figures at every corner (schematic, runs build/vco4/vco-tt3, vco-slow_cold3 and vco-fast_hot3, 5 to 7 CPU minutes each).
 
 Soft start
-   The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, and the target reaches 1 % of its final value 1.31 us after en at tt, 1.43 us at slow_cold and 1.42 us at fast_hot (soft_start bench). The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold; the spread comes from the source's threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
+   The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 9a1cb2f), later than the 1.5 us of the project's row. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
 
 Divider feedforward
    The tap sees about 0.3 pF of OTA gate and selector junctions behind half a megohm, which delayed vfb by 140 ns at 1 MHz. A 0.2 pF cap_cmim from vout to vfb matches the resistive ratio, so the tap follows vout to a few MHz (11 ns of delay at 1 MHz, run build/lead/ff). It removes a pole near the loop's crossover and lets the loop see a start-up overshoot while it is still forming.
@@ -73,12 +73,18 @@ Speed
         - final blocks (818 transistors); reltol 1e-3, chgtol 1e-16, 0.2 ns cap
         - about 41,000
         - 14.2 (2,656 s for 4 us, 125,533 accepted and 54,951 rejected points, 611,800 iterations)
+      * - build/s25/V3
+        - repaired VCO (814 transistors); reltol 1e-3, chgtol 1e-16, 50 ps cap
+        - about 45,000
+        - 16.4 (3,944 s for 4.5 us, 194,903 accepted and 64,960 rejected points, 850,058 iterations)
       * - q_r3c16, q_r2c16
         - final blocks to 1.75 us; chgtol 1e-16 at reltol 1e-3 and 2e-3
         - 
         - 630 s against 457 s for the same 1.75 us: reltol 2e-3 saves 27 %, and the output at 1.5 to 1.75 us agrees within 0.2 mV, but reltol 2e-3 stopped longer runs
 
    The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives more than that back, because the small nodes now steer the step: at reltol 1e-3 the whole circuit costs about 14 CPU minutes a pumping microsecond at tt (run LC3), against the target of 7, so the speed target is missed. reltol 2e-3 saved 27 % to 1.75 us (runs q_r3c16 and q_r2c16), but in the first CI attempt on this circuit it stopped the load and step runs at tt and fast_hot with "timestep too small" between 0.9 and 1.9 us, so the decks stay at 1e-3. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts). A looser truncation-error factor on top of chgtol 1e-16 stops the run too: trtol = 14 stopped the load run at tt with "timestep too small" at 2.13 us and trtol = 30 at 0.92 us (runs E1 and E2), so trtol stays at its default of 7. In the load run at tt, 44 % of the attempted time points are rejected (147,077 accepted and 64,786 rejected to 4.5 us, CI run on commit afbadb1), and the median step while the pump runs is 10 ps (run LC3), because some edge of the ring, the phase latches, the level shifters or the plates is always in progress.
+
+   With the repaired VCO the load run at tt stopped with "timestep too small" at 3.53 us under the 0.2 ns cap, at a clock edge of the VCO's divider flop (runs build/s25/D1 and V2, design failures), so the load and ramp decks cap the step at 50 ps. That costs about 10 % more once the pump runs (run V3) and about 18 CPU minutes more over the ramp bench's quiet 10 us (runs build/s25/Q50 and Q200, stopped at 1.8 and 7.0 us of that phase). At slow_cold a pumping microsecond takes about twice as long as at tt: the load run there reached 2.57 us in 75 minutes beside seven other runs (run build/s25/Lsc), so it does not fit the load bench's 90 minutes.
 
    At this cost the 8 us step run needs about 100 CPU minutes, more than CI can give it beside the other whole-circuit runs inside its limit, so CI ends it and the step rows stay open; `make heavy` runs it to its end.
 

@@ -121,11 +121,11 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - Cells 1 and 3 were clocked on the falling clk edge of a VCO with 59 % duty (64 % at fast_hot), so the eight packets arrived 6.84 and 10.18 ns apart at tt, which explains the 26.7 mV ripple at fast_hot.
      - serious
      - The VCO divides a ring at twice the rate by two, so clk has 50 % duty, and the phase generator's latch ring takes both edges from one clock buffer. The plate edges are within 1.1 degrees of even spacing at every corner on the phase_gen bench.
-     - phase_spacing row (phase_gen bench); interleave_even row (interleave bench, VCO and phase generator, eight spacings printed); ripple row.
+     - phase_spacing row (phase_gen bench); interleave_even row (interleave bench, VCO and phase generator, eight spacings printed): 1.1 % at tt and 0.27 % at fast_hot; ripple row.
    * - C4
      - The vco bench reported a stop at 1.117 V at fast_hot while about 11 MHz still ran there, 20 mV under the clamp, and the clamp sank 0.3 to 1 uA in the VCO's low-rate range, so vfb - vref had to reach +85 mV at the 0.1 mA rate.
      - serious
-     - The vco bench now fails when clk has an edge at its reported stop, and the clamp is a 2 um follower that sinks about 1 to 2.5 nA at the stop. Still open: at fast_hot the divided VCO stops abruptly about 20 mV above its stop (unequal starve mirrors in weak inversion), so the loop cannot hold the 0.1 mA rate there (design failures).
+     - The vco bench now fails when clk has an edge at its reported stop or when the rate drops abruptly to zero there. The starve mirrors are matched and a keeper switched by the ring parks it, so the rate falls smoothly to a stop that the clamp clears by 0.100, 0.055 and 0.104 V at tt, slow_cold and fast_hot. Still open: at the 0.1 mA rate the clamp draws 50 to 78 nA just below its onset, so vfb - vref is 9.0, 8.6 and 7.2 mV against the 6 mV of the row (design failures).
      - vco bench and vco_stops row; loop_dc_offset row (vfb - vref at the 0.1 mA rate at every corner), on the open list.
    * - C5
      - The step measurement counted the 0.1 mA level before the step as overshoot whenever it sat above the 0.5 mA level.
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - V2
      - The VCO's ceiling is quoted at vctrl = 0, while the OTA's output cannot go much below 0.3 V. At slow_cold a VCO near 159 MHz at vctrl = 0.35 V meets 160 MHz at 0.5 mA with no margin.
      - serious
-     - The vco bench fails when the rate at vctrl = 0.35 V, the OTA's lowest output, is under 176 MHz (the 160 MHz of 0.5 mA at slow_cold and 10 %). Open: the divided VCO gives 159 MHz there at slow_cold, and the fix (a shorter degeneration resistor) is not built yet.
+     - The vco bench fails when the rate at vctrl = 0.35 V, the OTA's lowest output, is under 176 MHz. The repaired VCO gives 186 MHz there at slow_cold, and the loop_dc bench puts the 0.5 mA rate (83 MHz) at vctrl = 0.61 V.
      - vco bench at every corner (on the open list); load and step rows at slow_cold.
    * - V3
      - While en is low the precharge switch ties a loaded 2.0 V output back to vin, and a runt on en shorter than the en_late delay reaches the toggle flop, pre_on and the soft start but not the latches.
@@ -155,7 +155,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - V4
      - If the keeper holds stage 1's output, the copy stage that feeds the flop, which shares stage 1's input, drifts while the ring is parked and can hand the flop a slow clock edge.
      - minor
-     - Open with the VCO keeper rework (the cliff near the stop found in the same review).
+     - The copy stage is gone. The NAND to the toggle flop takes ring2, which the keeper's own switch drives rail to rail, so a parked ring leaves the flop's clock at a rail.
      - vco bench (stop held with no clk edge); idle run.
    * - V5
      - The soft start's ramp and source currents follow k' and the threshold, so its timing and the target at en could spread more than the figures at three corners show.

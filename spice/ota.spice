@@ -9,10 +9,12 @@ XM1 mirror inp tail vss sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u 
 XM2 out inn tail vss sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u ps=3.36u
 
 * mirror load
-* Its gm stays close to the pair's, so the load adds little to the offset, and
-* the mirror node pole sits near 30 MHz.
-XM3 mirror mirror vdd vdd sg13_lv_pmos w=3u l=4u ng=2 ad=0.57p as=1.02p pd=0.76u ps=4.36u
-XM4 out mirror vdd vdd sg13_lv_pmos w=3u l=4u ng=2 ad=0.57p as=1.02p pd=0.76u ps=4.36u
+* Wide and near weak inversion (gm/Id about 20), so its Vsg is low and the
+* mirror node sits near the vctrl of light load, where the gain matters most.
+* Its saturation voltage of 0.12 to 0.15 V keeps out's load saturated with
+* 0.21 V across it (fast_hot at 0.1 mA). L=2.5u holds the mirror pole near 13 MHz.
+XM3 mirror mirror vdd vdd sg13_lv_pmos w=20u l=2.5u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
+XM4 out mirror vdd vdd sg13_lv_pmos w=20u l=2.5u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u
 
 * tail, same device as the bias diode
 * Its drain sits below its saturation voltage at tt, so it works partly in

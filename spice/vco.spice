@@ -18,60 +18,61 @@ XRREF ref_res vss vss rhigh w=0.5u l=150u ; Vgs/R, 0.45 uA at tt
 XLIMD lim_gate lim_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit diode of the limit mirror
 
 * control branch
+* Every starve mirror is built from 0.3u/0.5u fingers with the ratio set by
+* finger count, so the NMOS and PMOS stage currents track into weak inversion.
+* XOFF is a thick-oxide NMOS on nbias just above its threshold. It sinks about
+* 1.1 uA at ff 125 C, which keeps the stop below the clamp there, and little at
+* tt and ss -40 C, where the control current fades out in weak inversion
+* instead and the rate falls softly to the stop.
 XCSW ctl_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; enable switch, a few mV at 3 uA
-XLIM ctl_lim lim_gate ctl_top vdd sg13_lv_pmos w=10u l=1u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u ; ten units of XLIMD, ceiling about 230 MHz at ff 125 C
-XRDEG ctl_lim ctl_src vss rppd w=0.5u l=255u ; 135 kohm sets the gain near 550 MHz/V, rppd keeps slow_cold fast at 0.35 V
-XCTL nstarve vctrl ctl_src vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u ; wide so XRDEG sets the gain and 0.8 V Vgs at ss -40 C is enough
-XNDIO nstarve nstarve vss vss sg13_lv_nmos w=0.25u l=0.5u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u ; half of XNT1, stage current twice the control current
-XOFF nstarve nbias vss vss sg13_lv_nmos w=0.15u l=7.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; 1/4 of the 1u/12u bias diode subtracted, stops the ring 0.2 V below vdd at ff 125 C
+XLIM ctl_lim lim_gate ctl_top vdd sg13_lv_pmos w=10u l=1u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u ; ten units of XLIMD, ceiling 424 MHz at tt and 209 MHz at ff 125 C
+XRDEG ctl_lim ctl_src vss rppd w=0.5u l=350u ; 182 kohm sets the gain, rppd keeps slow_cold fast at 0.35 V
+XCTL nstarve vctrl ctl_src vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; weak inversion, so its Vgs takes little of the slow_cold headroom at 0.35 V
+XNDIO nstarve nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two 0.3u/0.5u fingers, the NMOS mirror unit
+XOFF nstarve nbias vss vss sg13_hv_nmos w=1u l=4.8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 0.13 uA at tt, a few nA at ss -40 C
 XNOFF nstarve en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds the NMOS starve gates low with en low
-XPMIR pstarve nstarve vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; half of XNDIO, keeps the PMOS branch cheap
-XPDIO pstarve pstarve vdd vdd sg13_lv_pmos w=0.25u l=0.5u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u ; quarter of XPT1, both stage sides carry the same current
+XPMIR pstarve nstarve vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one finger of XNDIO, half the control current
+XPDIO pstarve pstarve vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one 0.3u/0.5u finger, the PMOS mirror unit
 XPOFF pstarve en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds the PMOS starve gates high with en low
 
 * vctrl pull-up (en low) and clamp
 XPULL vctrl en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 8 to 18 uA, more than the OTA can sink
-XCLAMP vss clamp_gate vctrl vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.8 uA at 1.02 V at tt, 1 to 2 nA at the stop 0.24 to 0.26 V lower, far below what the OTA sources
+XCLAMP vss clamp_gate vctrl vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.8 uA at 1.02 V at tt, and 0.14, 0.73 and 0.08 uA at the stop at tt, ss -40 C and ff 125 C
 
 * ring
-* Near the stop the starve devices leak tens of nA at ff 125 C, which would
-* keep the ring crawling at several MHz. XKEEP holds ring1 up until the stage
-* current exceeds it, so the rate still falls linearly to zero and the ring
-* parks in the same state as with en low.
+* Near the stop the starve devices leak tens of nA at ff 125 C. XKEEP, switched
+* by ring2, holds ring1 up while ring2 is low, so the ring parks and its rate
+* falls to zero where the stage current meets the keeper.
 * The ring runs at twice the clk rate and a toggle flop divides it, so clk has
-* 50 % duty whatever the rise and fall delays of the starved stages are. Three
-* stages at 1.2 units of starve current give the clk rate that five stages at
-* one unit would give at the clk rate itself, at every vctrl.
-XPT1 ptail1 pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; PMOS starve, 1.2 units
+* 50 % duty whatever the rise and fall delays of the starved stages are.
+XPT1 ptail1 pstarve vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=5 ad=0.33p as=0.33p pd=4u ps=4u ; five XPDIO fingers, 2.5 times the control current
 XP1 ring1 ring3 ptail1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; small switch, keeps node capacitance and power low
 XN1 ring1 ring3 ntail1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum switch
-XNT1 ntail1 nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; NMOS starve, 2.4 times XNDIO
-XH1 ring1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring1 high with en low
-XKEEP ring1 rep_mid vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 0.13 uA at tt, 0.24 uA at ff 125 C, ten times the starve leakage there
+XNT1 ntail1 nstarve vss vss sg13_lv_nmos w=1.5u l=0.5u ng=5 ad=0.33p as=0.33p pd=4u ps=4u ; five fingers against two in XNDIO, 2.5 times the control current
+XKEEP keep_src rep_mid vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 0.13 uA at tt, 0.24 uA at ff 125 C, three times the starve leakage there
+XKSW ring1 ring2 keep_src vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeper on only while ring2 is low
 
-XPT2 ptail2 pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; as XPT1
+XPT2 ptail2 pstarve vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=5 ad=0.33p as=0.33p pd=4u ps=4u ; as XPT1
 XP2 ring2 ring1 ptail2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
 XN2 ring2 ring1 ntail2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XNT2 ntail2 nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; as XNT1
+XNT2 ntail2 nstarve vss vss sg13_lv_nmos w=1.5u l=0.5u ng=5 ad=0.33p as=0.33p pd=4u ps=4u ; as XNT1
 XH2 ring2 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring2 low with en low
 
-XPT3 ptail3 pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; as XPT1
+XPT3 ptail3 pstarve vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=5 ad=0.33p as=0.33p pd=4u ps=4u ; as XPT1
 XP3 ring3 ring2 ptail3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
 XN3 ring3 ring2 ntail3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XNT3 ntail3 nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; as XNT1
+XNT3 ntail3 nstarve vss vss sg13_lv_nmos w=1.5u l=0.5u ng=5 ad=0.33p as=0.33p pd=4u ps=4u ; as XNT1
 XH3 ring3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; forces ring3 high with en low
 
 * output divider
-* The first stage is a copy of a ring stage, so ring3 sees the same load as
-* the other nodes and the slow edges cost no more than the starve current.
-XBPT buf_ptail pstarve vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; as XPT1
-XBP buf1 ring3 buf_ptail vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XP1
-XBN buf1 ring3 buf_ntail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XN1
-XBNT buf_ntail nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=2.08u ps=2.08u ; as XNT1
-XGPA buf2 buf1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; long NAND, limits crowbar current on the slow buf1 edges
-XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA, and buf1 floats with en low
-XGNA buf2 buf1 nand_mid vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
-XGNB nand_mid en vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
+* The NAND takes ring2, which the keeper drives rail to rail down to the stop.
+* A starved stage in between would lose its swing there first. The NAND is
+* built from short devices because a long one lost its swing at the tt
+* ceiling of about 420 MHz and the divider stopped.
+XGPA buf2 ring2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, light load on ring2
+XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
+XGNA buf2 ring2 nand_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; twice XGPA for the two-high stack
+XGNB nand_mid en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XGNA
 Xdiv_clk div_clk buf2 vdd vss sg13g2_inv_1
 Xdiv div_q div_qn div_clk div_qn en vdd vss sg13g2_dfrbp_1
 Xclk clk div_q vdd vss sg13g2_buf_2
@@ -80,7 +81,6 @@ Xclk clk div_q vdd vss sg13g2_buf_2
 Cw1 ring1 vss 1f ; local ring net
 Cw2 ring2 vss 1f ; local ring net
 Cw3 ring3 vss 1f ; local ring net
-Cw6 buf1 vss 1f ; local net
 Cw7 nstarve vss 3f ; runs along the ring
 Cw8 pstarve vss 3f ; runs along the ring
 Cw9 lim_gate vss 2f ; local bias net

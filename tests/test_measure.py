@@ -197,7 +197,7 @@ def test_cli_window_at_the_end_of_the_run(tmp_path, capsys):
     current = np.where(time < 8e-6, 100e-6, 20e-6)
     path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": current, "ivdd": np.full_like(time, 1e-5),
                                                "vout": np.full_like(time, 2.0)})
-    assert measure.main(["idle", str(path), "--last", "2e-6"]) == 0
+    assert measure.main(["idle", str(path), "--last", "2e-6", "--end", "10e-6"]) == 0
     assert capsys.readouterr().out.split("\n")[0] == "input_current_ua = 30"
 
 
@@ -206,7 +206,25 @@ def test_cli_needs_exactly_one_sound_window(tmp_path, window):
     time = np.linspace(0, 10e-6, 1001)
     path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
                                                "vout": np.full_like(time, 2.0)})
-    assert measure.main(["idle", str(path)] + window) == 1
+    assert measure.main(["idle", str(path), "--end", "10e-6"] + window) == 1
+
+
+@pytest.mark.parametrize("end, code", [("10e-6", 0), ("10.5e-6", 1), ("20e-6", 1)])
+def test_cli_table_that_stops_before_the_run_end_fails(tmp_path, capsys, end, code):
+    time = np.linspace(0, 10e-6, 1001)
+    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
+                                               "vout": np.full_like(time, 2.0)})
+    assert measure.main(["idle", str(path), "--last", "2e-6", "--end", end]) == code
+    if code:
+        assert "before the run's end" in capsys.readouterr().err
+
+
+def test_cli_without_the_run_end_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
+                                               "vout": np.full_like(time, 2.0)})
+    with pytest.raises(SystemExit):
+        measure.main(["idle", str(path), "--last", "2e-6"])
 
 
 # Restep bench
@@ -229,7 +247,7 @@ def test_restep_known_answer_and_lowest_top_in_either_order(tmp_path):
 def test_restep_outside_the_run_fails(tmp_path):
     time = np.linspace(0, 3e-6, 301)
     path = write_table(tmp_path / "restep.txt", {"time": time, "vout": np.full_like(time, 2.0), "top": np.full_like(time, 1.2)})
-    assert measure.main(["restep", str(path), "--step", "4e-6", "--tops", "top"]) == 1
+    assert measure.main(["restep", str(path), "--step", "4e-6", "--tops", "top", "--end", "3e-6"]) == 1
 
 
 # en toggle
@@ -269,20 +287,20 @@ def test_toggle_without_en_returning_fails(tmp_path):
     columns = toggle_columns(time, np.full_like(time, 2.0), np.full_like(time, 1.2), np.full_like(time, 1.2))
     columns["en"] = np.where((time > 0.5e-6) & (time < 3e-6), 1.2, 0.0)
     path = write_table(tmp_path / "toggle.txt", columns)
-    assert measure.main(["toggle", str(path), "--tops", "top_a,top_b"]) == 1
+    assert measure.main(["toggle", str(path), "--tops", "top_a,top_b", "--end", "9e-6"]) == 1
 
 
 # Bad input
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert measure.main(["idle", str(tmp_path / "none.txt"), "--from", "1e-6"]) == 1
+    assert measure.main(["idle", str(tmp_path / "none.txt"), "--from", "1e-6", "--end", "1e-6"]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
 def test_missing_column_fails(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": time})
-    assert measure.main(["idle", str(path), "--from", "0"]) == 1
+    assert measure.main(["idle", str(path), "--from", "0", "--end", "1e-6"]) == 1
 
 
 @pytest.mark.parametrize("garble", ["text", "short", "nan", "backwards", "empty"])
@@ -300,7 +318,7 @@ def test_garbled_table_fails(tmp_path, garble):
     else:
         lines = lines[:1]
     path.write_text("\n".join(lines) + "\n")
-    assert measure.main(["idle", str(path), "--from", "0"]) == 1
+    assert measure.main(["idle", str(path), "--from", "0", "--end", "2e-6"]) == 1
 
 
 def test_load_without_marker_edges_fails(tmp_path):
@@ -308,14 +326,14 @@ def test_load_without_marker_edges_fails(tmp_path):
     columns = load_columns(time, np.full_like(time, 1e-3), np.full_like(time, 1e-3))
     columns["marker"] = np.full_like(time, 1.2)
     path = write_table(tmp_path / "load.txt", columns)
-    assert measure.main(["load", str(path), "--from", "0", "--switches", "isw0,isw1"]) == 1
+    assert measure.main(["load", str(path), "--from", "0", "--switches", "isw0,isw1", "--end", str(20 * PERIOD)]) == 1
 
 
 def test_cli_prints_figures(tmp_path, capsys):
     time = np.linspace(0, 10e-6, 1001)
     path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
                                                "vout": np.full_like(time, 2.0)})
-    assert measure.main(["idle", str(path), "--from", "1e-6"]) == 0
+    assert measure.main(["idle", str(path), "--from", "1e-6", "--end", "10e-6"]) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["input_current_ua = 30", "vout_v = 2"]
 
 
