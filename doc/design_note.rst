@@ -1,7 +1,7 @@
 Geldub design note
 ==================
 
-Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for up to 0.5 mA. Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run or bench that made it. At tt and 0.5 mA the doubler regulates at 2.001 V with 11.3 mV of ripple and 70.5 % efficiency, and at fast_hot at 2.021 V with 26.7 mV and 68.0 % (CI run).
+Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for up to 0.5 mA. Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run or bench that made it. At tt and 0.5 mA the doubler regulates at 1.999 V with 8.0 mV of ripple and 70.3 % efficiency, and at fast_hot at 1.992 V with 16.8 mV and 67.1 % (load bench, clean-clone CI run on commit 059e709). At slow_cold the loop's slow tail is still open.
 
 Power stage
 -----------
@@ -33,7 +33,7 @@ VCO
    A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 182 kOhm rppd degeneration resistor and a 32 um control PMOS in weak inversion, so the gain is 608 MHz/V at tt, 405 at slow_cold and 344 at fast_hot. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias, just above its threshold, offsets the control current at fast_hot only, so the stop stays under the clamp there while the rate still falls softly to the stop at tt and slow_cold. A Vgs/R reference caps the ceiling (424 MHz at tt, 292 MHz at slow_cold, 209 MHz at fast_hot), and a PMOS follower clamps vctrl 0.100, 0.055 and 0.104 V above the stop, so a light load parks the VCO without winding the OTA far past it. At the 0.5 mA rate vctrl sits at 0.82 V at tt and 0.61 V at slow_cold (loop_dc bench). The block has 80 transistors. The vco bench prints these figures at every corner (schematic, runs build/vco4/vco-tt3, vco-slow_cold3 and vco-fast_hot3, 5 to 7 CPU minutes each).
 
 Soft start
-   The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 9a1cb2f), later than the 1.5 us of the project's row. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
+   The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
 
 Divider feedforward
    The tap sees about 0.3 pF of OTA gate and selector junctions behind half a megohm, which delayed vfb by 140 ns at 1 MHz. A 0.2 pF cap_cmim from vout to vfb matches the resistive ratio, so the tap follows vout to a few MHz (11 ns of delay at 1 MHz, run build/lead/ff). It removes a pole near the loop's crossover and lets the loop see a start-up overshoot while it is still forming.

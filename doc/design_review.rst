@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - The VCO's ceiling is quoted at vctrl = 0, while the OTA's output cannot go much below 0.3 V. At slow_cold a VCO near 159 MHz at vctrl = 0.35 V meets 160 MHz at 0.5 mA with no margin.
      - serious
      - The vco bench fails when the rate at vctrl = 0.35 V, the OTA's lowest output, is under 176 MHz. The repaired VCO gives 186 MHz there at slow_cold, and the loop_dc bench puts the 0.5 mA rate (83 MHz) at vctrl = 0.61 V.
-     - vco bench at every corner (on the open list); load and step rows at slow_cold.
+     - vco bench at every corner; loop_dc bench; load and step rows at slow_cold.
    * - V3
      - While en is low the precharge switch ties a loaded 2.0 V output back to vin, and a runt on en shorter than the en_late delay reaches the toggle flop, pre_on and the soft start but not the latches.
      - minor

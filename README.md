@@ -14,27 +14,30 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. The whole-circuit figures come from `.ci/run` on a clean clone of commit 9a1cb2f (this machine, 8 cores), which reproduced every figure that a run on commit afbadb1 printed and the tt figures of the CI attempt on commit 875ba49 to the last digit; the block-bench figures (soft start, switch timing) come from the same run; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. The figures come from `.ci/run` on a clean clone of commit 059e709 (this machine, 8 cores), whole-circuit and block benches alike; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 2.0005 V | 1.9895 V at 4.5 us and rising by 6.2 mV/us, refused | cycles between 1.87 and 2.12 V, refused | load |
-| untrimmed error | within 3.5 % | +0.03 % | as above | as above | load |
-| ripple at 0.5 mA | at most 20 mV | 8.0 mV | as above | as above | load |
-| efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.3 % | as above | as above | load |
-| reverse charge | at most 5 % | 0.16 % | as above | as above | load |
+| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 1.999 V | run ended by its 90-minute budget | 1.992 V | load |
+| untrimmed error | within 3.5 % | -0.05 % | as above | -0.38 % | load |
+| ripple at 0.5 mA | at most 20 mV | 8.0 mV | as above | 16.8 mV | load |
+| efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.3 % | as above | 67.1 % | load |
+| reverse charge | at most 5 % | 0.16 % | as above | 1.75 % | load |
 | well minus gate (DR4) | at most 0.1 V | 0.018 V | as above | | load |
-| output at slow devices, 1.14 V, 125 C | within 3.5 % | | 1.974 V at 4.5 us and rising by 10.4 mV/us, refused | | load |
-| no-load input current | at most 200 uA | 14.2 uA (output 2.014 V) | | | idle |
-| start-up to 1.96 V | at most 25 us | 11.9 us | 1.980 V and rising at 13.5 us, refused | 11.1 us | ramp |
-| start-up overshoot | at most 3 % | 0.19 % | as above | 1.11 % | ramp |
-| lowest top plate at start-up (DR6) | at least -0.3 V | 0.0 V | as above | 0.0 V | ramp |
-| soft start target within 1 % | at most 1.5 us after en | 1.60 us | 1.87 us | 1.55 us | soft_start |
+| output at slow devices, 1.14 V, 125 C | within 3.5 % | | 1.975 V at 4.5 us and rising by 9.7 mV/us, refused | | load |
+| no-load input current | at most 200 uA | 7.6 uA (output 2.046 V) | | | idle |
+| start-up to 1.96 V | at most 25 us | 11.8 us | 1.977 V and rising at 13.5 us, refused (1.96 V crossed at 12.6 us) | 11.6 us | ramp |
+| start-up overshoot | at most 3 % | 0.14 % | as above | 0.04 % | ramp |
+| lowest top plate at start-up (DR6) | at least -0.3 V | 0.0 V | as above | -0.016 V | ramp |
+| soft start target within 1 % | at most 1.5 us after en | 1.57 us | 1.77 us | 1.55 us | soft_start |
+| clamp above the VCO's stop (DR2) | at least 0 V | 0.100 V | 0.055 V | 0.104 V | vco |
+| loop offset at the 0.1 mA rate | within 6 mV | 9.0 mV | 8.6 mV | 7.2 mV | loop_dc |
+| plate-edge spacing, VCO and phase generator | within 10 % | 1.1 % | 4.8 % | 0.27 % | interleave |
 | output- and charge-switch timing margins (DR1) | at least 0 ns | 0.43 ns and more at every corner | | | switch_timing |
 | step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not run in CI | not run in CI | not run in CI | make heavy |
 | trimmed error, phase margin, noise, model agreement | | model not built | | | |
 
-At fast_hot the divided VCO stops abruptly just above its stop point, and the loop cycles there; a repair is under way and not in the tree. At slow_cold the loop settles its last 20 mV too slowly for the 4.5 us load run and the 13.5 us ramp run, with vctrl well above the OTA's floor (design failures, slow tail after the start-up).
+The repaired VCO falls smoothly to a stop that its clamp clears at every corner, so the loop now regulates at fast_hot, where the first cut cycled between 1.87 and 2.12 V. At slow_cold the loop settles its last 20 mV with a time constant of about 1 us, set by the compensation capacitor against the OTA's gm, so the load and ramp runs end before the output has settled, and the load run there no longer fits its 90 minutes (design failures, slow tail after the start-up). At the 0.1 mA rate the VCO's clamp leaks 50 to 78 nA into vctrl, which leaves the loop 7 to 9 mV off at vfb; a clamp rework that brings this to 4 mV is saved outside the tree.
 
 ## Running it
 
@@ -43,9 +46,9 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
     make sim     # the doubler at the typical corner, 0.5 mA, with its figures
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On commit 9a1cb2f `make test` took 4966 s on a clean clone on this machine, with the load run at slow_cold taking 82.5 of its 90 minutes; on commit afbadb1 the project's CI took 5653 s, and in a clean-clone run here that load run was ended by its budget.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On commit 059e709 signoff's spec check took 5776 s on a clean clone on this machine, with the ramp run at slow_cold taking 96 of its 110 minutes and the load run at slow_cold ended by its 90; that run stopped with SIGNOFF FAIL on the three start-up rows at slow_cold, which the open list did not hold yet and now does.
 
-A whole-circuit run takes one time step for about 840 devices, and once the pump runs a simulated microsecond costs about 14 CPU minutes at tt (design note, simulation). CI runs the load, idle and ramp benches at every corner that their rows name. The step, restep and en_toggle benches would take it past its limit, so they live in `signoff/heavy.toml`, their rows are on the open list, and `make heavy` runs them at every corner, one run a core.
+A whole-circuit run takes one time step for about 840 devices, and once the pump runs a simulated microsecond costs about 16 CPU minutes at tt with the 50 ps step cap (design note, simulation), about twice that at slow_cold. CI runs the load, idle and ramp benches at every corner that their rows name. The step, restep and en_toggle benches would take it past its limit, so they live in `signoff/heavy.toml`, their rows are on the open list, and `make heavy` runs them at every corner, one run a core.
 
 ## Layout of the repository
 
