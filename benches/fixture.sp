@@ -7,7 +7,7 @@
 * the femtofarad nodes of the ring and the kit cells under error control; at the
 * default chgtol every run stopped at a clk edge with "timestep too small", and
 * at reltol 2e-3 some still did. The 0.2 ns step cap is the one these runs were
-* proven with, and the load deck has its own.
+* proven with; the load and ramp decks cap the step at 50 ps.
 .param t_supply=20n t_en_rise=0.5u t_en_fall=1 t_en_back=2
 
 Vvin vin_supply 0 pwl(0 0 {t_supply} {vdd})

@@ -70,7 +70,7 @@ Soft start hid the target under vin
    The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.
 
 Slow tail after the start-up
-   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. With the repaired VCO and the new OTA the crossing at slow_cold and 125 C shows the same tail: the cycle-averaged output is 1.9594, 1.9687, 1.9742 and 1.9778 V at 3.0, 3.5, 4.0 and 4.5 us, with vctrl falling from 0.663 to 0.646 V (schematic, run build/s25/r2-load-slow_cold_temp_125). The steps shrink by about 0.62 every 0.5 us, a time constant of about 1 us. That is the loop's integrator: vctrl moves at gm times the error on vfb into the compensation capacitor, and near the end the output moves only about 1.1 mV per mV of vctrl, so the time constant is Cc / (0.4 gm x 1.1) = 3.75 pF / (0.4 x 10.7 uS x 1.1), about 0.8 us. The fix is a smaller compensation capacitor with a larger zero resistor, or more gm, checked against the phase margin once the model exists. It is not built yet.
+   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. With the repaired VCO and the new OTA the crossing at slow_cold and 125 C shows the same tail: the cycle-averaged output is 1.9594, 1.9687, 1.9742 and 1.9778 V at 3.0, 3.5, 4.0 and 4.5 us, with vctrl falling from 0.663 to 0.646 V (schematic, run build/s25/r2-load-slow_cold_temp_125). The steps shrink by about 0.62 every 0.5 us, a time constant of about 1 us. That is the loop's integrator: vctrl moves at gm times the error on vfb into the compensation capacitor, and near the end the output moves only about 1.1 mV per mV of vctrl, so the time constant is Cc / (0.4 gm x 1.1) = 3.75 pF / (0.4 x 10.7 uS x 1.1), about 0.8 us. The same tail ends the ramp run at slow_cold with the output at 1.9772 V and still rising at 13.5 us, so the start-up rows there are refused (clean-clone CI run on commit 059e709). The fix is a smaller compensation capacitor with a larger zero resistor, or more gm, checked against the phase margin once the model exists. It is not built yet.
 
 Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
@@ -118,6 +118,9 @@ soft_start bench withheld its figures
 
 Truncated runs read as whole
    The whole-circuit decks write their waveform even when the transient stops early, and measure.py read the last 0.5 us of what was written. The load run at tt with the VCO repair stopped at 3.53 us and was refused only because its output still moved. measure.py now takes the run's stop time (--end) and refuses a table that ends before it, and a unit test holds this.
+
+Interleave window too short at slow_cold
+   The interleave bench ran nine cell periods after a 20 ns start, and at slow_cold pre_on fell only 82 ns after en, because the VCO takes some 80 ns to start there, so two plates had only two rising edges in the window and the bench failed (schematic, run build/s25/interleave-slow_cold). The run now holds twelve cell periods, and slow_cold gives 4.8 % (run build/s25/il2-slow_cold). The bench still sets its clock from a rate assumed for each supply (16, 40 and 8 MHz a cell), not from the 0.5 mA rate that the loop_dc bench derives from the measured flying capacitance (13 and 21 MHz a cell at tt and slow_cold), so its row runs above that rate at tt and slow_cold.
 
 Loop DC bench singular
    A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.

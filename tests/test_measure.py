@@ -21,6 +21,13 @@ def write_table(path, columns):
     return path
 
 
+def steady_idle_table(tmp_path):
+    """10 us of a steady idle run: 30 uA in all, output at 2.0 V."""
+    time = np.linspace(0, 10e-6, 1001)
+    return write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
+                                               "vout": np.full_like(time, 2.0)})
+
+
 def square(time, period, high=1.2, delay=0.0):
     return np.where(((time - delay) % period) < period / 2, high, 0.0)
 
@@ -203,26 +210,20 @@ def test_cli_window_at_the_end_of_the_run(tmp_path, capsys):
 
 @pytest.mark.parametrize("window", [[], ["--from", "1e-6", "--last", "1e-6"], ["--last=-1e-6"]])
 def test_cli_needs_exactly_one_sound_window(tmp_path, window):
-    time = np.linspace(0, 10e-6, 1001)
-    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
-                                               "vout": np.full_like(time, 2.0)})
+    path = steady_idle_table(tmp_path)
     assert measure.main(["idle", str(path), "--end", "10e-6"] + window) == 1
 
 
 @pytest.mark.parametrize("end, code", [("10e-6", 0), ("10.5e-6", 1), ("20e-6", 1)])
 def test_cli_table_that_stops_before_the_run_end_fails(tmp_path, capsys, end, code):
-    time = np.linspace(0, 10e-6, 1001)
-    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
-                                               "vout": np.full_like(time, 2.0)})
+    path = steady_idle_table(tmp_path)
     assert measure.main(["idle", str(path), "--last", "2e-6", "--end", end]) == code
     if code:
         assert "before the run's end" in capsys.readouterr().err
 
 
 def test_cli_without_the_run_end_fails(tmp_path):
-    time = np.linspace(0, 10e-6, 1001)
-    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
-                                               "vout": np.full_like(time, 2.0)})
+    path = steady_idle_table(tmp_path)
     with pytest.raises(SystemExit):
         measure.main(["idle", str(path), "--last", "2e-6"])
 
@@ -330,9 +331,7 @@ def test_load_without_marker_edges_fails(tmp_path):
 
 
 def test_cli_prints_figures(tmp_path, capsys):
-    time = np.linspace(0, 10e-6, 1001)
-    path = write_table(tmp_path / "idle.txt", {"time": time, "ivin": np.full_like(time, 2e-5), "ivdd": np.full_like(time, 1e-5),
-                                               "vout": np.full_like(time, 2.0)})
+    path = steady_idle_table(tmp_path)
     assert measure.main(["idle", str(path), "--from", "1e-6", "--end", "10e-6"]) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["input_current_ua = 30", "vout_v = 2"]
 

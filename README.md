@@ -37,7 +37,7 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 | step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not run in CI | not run in CI | not run in CI | make heavy |
 | trimmed error, phase margin, noise, model agreement | | model not built | | | |
 
-The repaired VCO falls smoothly to a stop that its clamp clears at every corner, so the loop now regulates at fast_hot, where the first cut cycled between 1.87 and 2.12 V. At slow_cold the loop settles its last 20 mV with a time constant of about 1 us, set by the compensation capacitor against the OTA's gm, so the load and ramp runs end before the output has settled, and the load run there no longer fits its 90 minutes (design failures, slow tail after the start-up). At the 0.1 mA rate the VCO's clamp leaks 50 to 78 nA into vctrl, which leaves the loop 7 to 9 mV off at vfb; a clamp rework that brings this to 4 mV is saved outside the tree.
+The repaired VCO falls smoothly to a stop that its clamp clears at every corner, so the loop now regulates at fast_hot, where the first cut cycled between 1.87 and 2.12 V. At slow_cold the loop settles its last 20 mV with a time constant of about 1 us (schematic, load run at slow_cold and 125 C of the same CI run), set by the compensation capacitor against the OTA's gm, so the load and ramp runs end before the output has settled, and the load run there no longer fits its 90 minutes (design failures, slow tail after the start-up). At the 0.1 mA rate the VCO's clamp leaks 50 to 78 nA into vctrl, which leaves the loop 7 to 9 mV off at vfb; a clamp rework that brings this to 4 mV on the block benches (schematic, runs build/clamp5/loop_dc_CORNER) is saved outside the tree.
 
 ## Running it
 
