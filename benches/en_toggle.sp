@@ -1,7 +1,11 @@
-Geldub en_toggle: en low for 2 us at 0.5 mA, then released
+Geldub en_toggle: en low for 1 us at 0.5 mA, then released
 .include ../spice/geldub.spice
 .include fixture.sp
-.param t_en_fall=2u t_en_back=4u
+* en falls once the output has settled to under 2 mV/us (by 3.25 us at
+* fast_hot) and stays low long enough for the precharge to pull vout down to vin
+* (0.25 us). The run ends 3.25 us after en returns, the row's 3 us and a few
+* cell periods.
+.param t_en_fall=3.75u t_en_back=4.75u
 
 * Load: 0.5 mA and 10 pF
 Iload vout 0 pwl(0 0 20n 0.5m)
@@ -12,8 +16,8 @@ set num_threads=1
 save v(vout) v(vin) v(en) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-option reltol=1e-3
-tran 1n 6u 0 0.2n uic
+option reltol=1e-3 chgtol=1e-15
+tran 1n 8u 0 100p uic
 rusage all
 let marker = v(xdut.plate_a0)
 let gate = v(xdut.xsw0.gp_a)

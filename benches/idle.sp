@@ -8,8 +8,8 @@ Cload vout 0 10p
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vvdd) v(xdut.vctrl)
-option reltol=1e-3
-tran 1n 4u 0 0.2n uic
+option reltol=1e-3 chgtol=1e-15
+tran 1n 4u 0 100p uic
 rusage all
 let ivin = -i(vvin)
 let ivdd = -i(vvdd)

@@ -7,13 +7,13 @@ Vprobe vout load 0
 Iload load 0 pwl(0 0 20n 0.5m)
 Cload load 0 10p
 
-* The output reaches its target about 1.5 us after en, and the loop's slow tail
-* then needs some 2 us more before it moves by under 2 mV/us; the last 0.5 us is
-* measured.
-* The step cap is 50 ps here. With the 0.2 ns cap of the other decks the tt run
-* stopped with "timestep too small" at 3.53 us, on a clock edge of the VCO's
-* divider flop; 50 ps costs about 10 % more.
-.tran 1n 4.5u 0 50p uic
+* The output reaches its target about 1.5 us after en. The loop's slow tail then
+* needs 2 us more at tt before the output moves by under 2 mV/us. The run lasts
+* 4.5 us and its last 0.5 us is measured. At slow devices and 125 C the output
+* still moves by 3.4 mV/us at 6 us (run build/s25/s26-Zsc125), so a longer run
+* would not settle it within the CI budget either.
+* Tolerances and the 100 ps step cap as in fixture.sp.
+.tran 1n 4.5u 0 100p uic
 
 .control
 set num_threads=1
@@ -21,7 +21,7 @@ save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vprobe) v(xdut.vctrl)
 + v(xdut.plate_a0) v(xdut.top_a0) v(xdut.well_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + i(v.xdut.vsense_a0) i(v.xdut.vsense_b0) i(v.xdut.vsense_a1) i(v.xdut.vsense_b1)
 + i(v.xdut.vsense_a2) i(v.xdut.vsense_b2) i(v.xdut.vsense_a3) i(v.xdut.vsense_b3)
-option reltol=1e-3
+option reltol=1e-3 chgtol=1e-15
 run
 rusage all
 

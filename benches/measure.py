@@ -166,6 +166,9 @@ def load_figures(table, start, switches):
     time = table["time"]
     first, last = whole_periods(marker_edges(table, "marker"), start, time[-1])
     vout = mean(time, table["vout"], first, last)
+    vin = mean(time, table["vin"], first, last)
+    if vout <= vin:
+        raise MeasureError(f"the output sits at {vout:.4g} V, not above vin ({vin:.4g} V): the doubler does not pump")
     edges = marker_edges(table, "marker", first)
     slope = drift(*cycle_averages(time, table["vout"], edges[edges <= last]))
     if abs(slope) * 1e-3 > DRIFT_MV_PER_US:
@@ -302,6 +305,10 @@ def toggle_figures(table, tops, band_pct=1.0, span=0.5e-6):
         raise MeasureError("en never comes back after it falls")
     back = float(backs[0])
     before = mean(time, table["vout"], fall - span, fall)
+    edges = marker_edges(table, "marker", fall - span)
+    slope = drift(*cycle_averages(time, table["vout"], edges[edges <= fall]))
+    if abs(slope) * 1e-3 > DRIFT_MV_PER_US:
+        raise MeasureError(f"the output still moves by {slope * 1e-3:.3g} mV/us before en falls")
     starts, stops, means = cycle_averages(time, table["vout"], marker_edges(table, "marker", back))
     outside = np.nonzero(np.abs(means - before) > band_pct / 100 * before)[0]
     if len(outside) and outside[-1] == len(means) - 1:

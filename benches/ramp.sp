@@ -28,11 +28,9 @@ set num_threads=1
 save v(vout) v(vin) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-option reltol=1e-3
-* Tolerance as in fixture.sp. The step cap is 50 ps, as in the load deck: with
-* 0.2 ns a tt run stopped with "timestep too small" at 12.52 us. It costs about
-* 18 CPU minutes more over the quiet 10 us of the supply ramp.
-tran 1n 13.5u 0 50p uic
+option reltol=1e-3 chgtol=1e-15
+* Tolerances and the 100 ps step cap as in fixture.sp.
+tran 1n 15u 0 100p uic
 rusage all
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)

@@ -9,8 +9,8 @@ Cload vout 0 10p
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.plate_a0) v(xdut.top_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
-option reltol=1e-3
-tran 1n 8u 0 0.2n uic
+option reltol=1e-3 chgtol=1e-15
+tran 1n 8u 0 100p uic
 rusage all
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)

@@ -61,7 +61,13 @@ Start-up overshoot
    With en released 20 ns after the supplies, the compensation node was still near 0 V, the VCO started at its ceiling and the output reached 2.21 V (+10 %). The OTA, with its tail in triode, then recharged the compensation capacitor at only 0.2 V/us, so the output stayed high for about 1.5 us. Holding en low for 1.5 us lets the VCO's en-low pull-up park the compensation node at the clamp, but the first ramp run at tt still peaked at 2.16 V (+8 %), because the OTA pulls vctrl below the compensation node by its tail current times the zero resistor as soon as en rises. A first soft start under the compensation node was reviewed and moved to vctrl itself (spice/soft_start.spice): a floor that starts above the operating point and falls at 0.1 to 0.23 V/us. At 0.5 mA the start-up peak at fast_hot is now 2.12 V (+5 %, run load_fast_hot), which still misses the 3 % of the project's row.
 
 Timestep too small at a clock edge
-   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small". gear at reltol = 1e-4 with a 0.2 ns step cap ran the first cut through, but with en at 0.5 us a 2 ns cap stopped it at the VCO's first edge, and the divided VCO stopped it even with the 0.2 ns cap (run LC0, at 1.10 us). The cause is ngspice's charge tolerance: the default chgtol of 1e-14 C is more than a femtofarad node holds, so the truncation-error control lets a step of a nanosecond cross the edges of the ring and of the kit cells, and the latch or flop that the edge reaches switches inside the step. Every run now uses chgtol = 1e-16 C, and the whole-circuit decks run at reltol = 1e-3 with a 0.2 ns cap; at 2e-3 the load and step runs at tt and fast_hot still stopped, between 0.9 and 1.9 us.
+   With the trapezoidal method at reltol = 5e-4, and with gear at 5e-4 in the whole circuit, a step of 0.2 to 1 ns now and then crossed a flip-flop's clock edge, and no smaller step from that point converged, so the run stopped with "timestep too small". gear at reltol = 1e-4 with a 0.2 ns step cap ran the first cut through, but with en at 0.5 us a 2 ns cap stopped it at the VCO's first edge, and the divided VCO stopped it even with the 0.2 ns cap (run LC0, at 1.10 us). The cause is ngspice's charge tolerance: the default chgtol of 1e-14 C is more than a femtofarad node holds, so the truncation-error control lets a step of a nanosecond cross the edges of the ring and of the kit cells, and the latch or flop that the edge reaches switches inside the step. Every run now uses chgtol = 1e-16 C, and the whole-circuit decks run at reltol = 1e-3 with a 0.2 ns cap; at 2e-3 the load and step runs at tt and fast_hot still stopped, between 0.9 and 1.9 us. The charge tolerance only hid the fault by keeping steps short near small nodes: its cause is a kit flip-flop whose clock edge a long step reaches (flip-flops under a long step, below), and the whole-circuit decks now cap the step at 100 ps and keep ngspice's default chgtol.
+
+Flip-flops under a long step
+   The "timestep too small" stops come from the kit's flip-flops when a long step reaches their clock edge, not from the charge tolerance alone. A sg13g2_dfrbp_1 toggle alone, clocked through two kit inverters from a 100 MHz sine, stopped within 2.1 us under a 1 ns step cap with gear and trapezoidal integration and with chgtol from 1e-14 to 1e-16 C; neither itl4 = 100, gmin = 1e-10 nor rshunt = 1e9 cured it, and only backward Euler ran through, with 41,469 points. Under a 200 ps cap two of five settings stopped, and under 100 ps and 50 ps none did (runs build/s26/ff/run_*). Clocked from a pulse source, whose edges are breakpoints, the same flop ran through at 1 ns, which is why a pump slice clocked from a source ran at a 1 ns cap while every whole-circuit run at 1 ns or 0.5 ns stopped between 0.59 and 0.74 us, as the VCO's first edges reached its divider (runs build/s25/s26-W1tt, W1sc, W1fh, W2tt, W4tt and X1tt), and three at 0.2 ns stopped at 0.84, 1.33 and 2.03 us (runs s26-X5fh, X2tt and W3tt). The VCO alone stopped the same way at 1 ns and ran through with its flop replaced by an inverter (runs build/s26/vv/run_noflop_*). The decks therefore cap the step at 100 ps, and within that cap the charge tolerance can be 1e-15 C.
+
+Trapezoidal ringing in the switch currents
+   With the trapezoidal method, chgtol 1e-15 C and the 100 ps cap, the load run at fast_hot took 1,032 CPU s against 2,909 s in the CI run on commit 059e709, and its output, ripple and efficiency agreed within 1 mV, 0.2 mV and 0.1 % (run build/s25/s26-Y2fh). Its reverse charge read 10.3 % against 1.75 %: the current in an output switch changed sign at 5,894 of its 6,943 points in the measured 0.5 us, against 151 of 25,295 with gear (run build/s25/V3), which is the trapezoidal rule's ringing on a capacitive branch. The decks use gear.
 
 No-load start-up overshoot
    The soft start paced the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharged it, over milliseconds (idle bench, run idle_tt). The soft start now lifts the divider tap with a decaying current, so the loop regulates the output along a rising target, and a 0.2 pF feedforward capacitor across the divider removes the tap's 140 ns lag. At no load the output now peaks at 2.018 V (+0.9 %) at tt (run IC3).
@@ -121,6 +127,9 @@ Truncated runs read as whole
 
 Interleave window too short at slow_cold
    The interleave bench ran nine cell periods after a 20 ns start, and at slow_cold pre_on fell only 82 ns after en, because the VCO takes some 80 ns to start there, so two plates had only two rising edges in the window and the bench failed (schematic, run build/s25/interleave-slow_cold). The run now holds twelve cell periods, and slow_cold gives 4.8 % (run build/s25/il2-slow_cold). The bench still sets its clock from a rate assumed for each supply (16, 40 and 8 MHz a cell), not from the 0.5 mA rate that the loop_dc bench derives from the measured flying capacitance (13 and 21 MHz a cell at tt and slow_cold), so its row runs above that rate at tt and slow_cold.
+
+en_toggle reference taken while the output rose
+   The en_toggle run took en low at 2 us, when the output at fast_hot was still at 1.92 V and rising, and the measurement took the 0.5 us before en fell as the level to return to; after en came back at 4 us the output had not reached its band when the run ended at 6 us (schematic, the first en_toggle run at fast_hot with the repaired VCO; its folder, build/s26/t/en_toggle-fast_hot, was reused for the run with the new timing). en now falls at 3.25 us, after the output has settled at fast_hot (1.992 V from 3 us on, run build/s25/s26-Zfh), returns at 4.25 us, and the run ends at 7.5 us. The measurement refuses a reference window in which the output moves by more than 2 mV/us, and a unit test holds this.
 
 Loop DC bench singular
    A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.

@@ -46,13 +46,13 @@ Phase generator
 Simulation
 ----------
 
-Whole-circuit runs take one time step for about 840 PSP and r3_cmc devices, and nearly all of a run's CPU time is device evaluation, so the cost goes with the devices evaluated at every step times the time points. Every run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/lead of the working tree, run by hand with signoff's corner headers; they are not committed.
+Whole-circuit runs take one time step for about 840 PSP and r3_cmc devices, and nearly all of a run's CPU time is device evaluation, so the cost goes with the devices evaluated at every step times the time points. Every run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree (build/lead where no other folder is given), run by hand with signoff's corner headers; they are not committed.
 
 Convergence
-   Runs used to stop with "timestep too small" at a clk edge reaching the phase generator, more often the looser the tolerance. The failure reproduces in 30 s: the whole circuit without the pump and the precharge, at tt with en at 0.5 us and a 2 ns step cap, stops at the VCO's first edge at 1.28 us, and without the phase generator it runs through (runs build/lead/d_R2 and d_R3). Its cause is ngspice's charge tolerance. The default chgtol of 1e-14 C is more than a femtofarad node of the ring or of a kit cell holds, so the truncation-error control never limits the step across those edges. A step of a nanosecond then crosses a clk edge, the latch or flop that it reaches switches inside the step, and no smaller step from that point converges. With the divided VCO the whole circuit stopped even at reltol = 1e-4 with a 0.2 ns step cap (run LC0, at 1.10 us). With chgtol = 1e-16 C every run went through: the project sets it for every simulation. chgtol = 1e-15 or 3e-16 C still stopped at reltol = 1e-3 on the older VCO (run c5) or cost nearly as much (run q_r3c3).
+   Runs used to stop with "timestep too small" at a clk edge, more often the looser the tolerance. The cause is a kit flip-flop whose clock edge a long step reaches. A sg13g2_dfrbp_1 toggle alone, clocked through two kit inverters from a sine, stops within 2.1 us under a 1 ns step cap with gear or trapezoidal integration and with chgtol from 1e-14 to 1e-16 C, under 200 ps with two of five settings, and runs through under 100 ps and 50 ps with all of them (runs build/s26/ff/run_*); the VCO alone stops the same way, and runs through with its divider flop replaced by an inverter (runs build/s26/vv/run_*). A clock from a pulse source hides the fault, because its edges are breakpoints. The earlier cure, chgtol = 1e-16 C, worked by keeping every step short near a femtofarad node's edge. The whole-circuit decks now cap the step at 100 ps with chgtol 1e-15 C; the block benches keep the project's 1e-16 C. The VCO alone ran 10 us at each corner, at its 0.1 and 0.5 mA control voltages, with no stop at chgtol 1e-15 or 1e-14 under the 100 ps cap (runs build/s26/vl/run_*), but in the whole circuit ngspice's default of 1e-14 C stopped a step run at tt at 4.63 us and a ramp run at slow_cold at 11.19 us, 1 us after en (runs build/s26/k/step-tt and ramp-slow_cold), where 1e-15 C ran the same ramp through (run build/s26/t/ramp-slow_cold, to 13.5 us).
 
 Speed
-   Measured with ngspice's rusage on the load deck at tt and 0.5 mA, one thread, with up to eight runs sharing the machine's cores:
+   Measured with ngspice's rusage on the load deck at 0.5 mA, one thread, with up to eight runs sharing the machine's cores. CPU minutes a pumping microsecond are the run's CPU time over 4 us:
 
    .. list-table::
       :header-rows: 1
@@ -77,16 +77,18 @@ Speed
         - repaired VCO (814 transistors); reltol 1e-3, chgtol 1e-16, 50 ps cap
         - about 45,000
         - 16.4 (3,944 s for 4.5 us, 194,903 accepted and 64,960 rejected points, 850,058 iterations)
-      * - q_r3c16, q_r2c16
-        - final blocks to 1.75 us; chgtol 1e-16 at reltol 1e-3 and 2e-3
+      * - build/s25/s26-Ztt
+        - as V3; chgtol 1e-15, 100 ps cap: the decks' settings
         - 
-        - 630 s against 457 s for the same 1.75 us: reltol 2e-3 saves 27 %, and the output at 1.5 to 1.75 us agrees within 0.2 mV, but reltol 2e-3 stopped longer runs
+        - 9.5 (2,290 s for 4.5 us, 104,812 accepted and 36,153 rejected points, 515,534 iterations)
+      * - build/s25/s26-Ktt
+        - as V3; chgtol 1e-14 (ngspice's default), 100 ps cap
+        - 
+        - 5.4 (1,307 s for 4.5 us, 62,162 accepted and 14,730 rejected points, 314,947 iterations)
 
-   The phase generator's rework and the folded divider halved the cost of a pumping microsecond (19 to 9.1 minutes). The chgtol that ends the aborts gives more than that back, because the small nodes now steer the step: at reltol 1e-3 the whole circuit costs about 14 CPU minutes a pumping microsecond at tt (run LC3), against the target of 7, so the speed target is missed. reltol 2e-3 saved 27 % to 1.75 us (runs q_r3c16 and q_r2c16), but in the first CI attempt on this circuit it stopped the load and step runs at tt and fast_hot with "timestep too small" between 0.9 and 1.9 us, so the decks stay at 1e-3. The looser tolerance alone was no lever: at the default chgtol every run at reltol 1e-3 or with trtol 35 stopped within the first microsecond of pumping (runs pA05_r3, L35), and with chgtol 1e-16 reltol 1e-4 costs about 29 minutes a microsecond (run c4b). Bypass of unchanged devices (bypass = 1) made no difference to OSDI devices (runs b0 and b1, equal point and iteration counts). A looser truncation-error factor on top of chgtol 1e-16 stops the run too: trtol = 14 stopped the load run at tt with "timestep too small" at 2.13 us and trtol = 30 at 0.92 us (runs E1 and E2), so trtol stays at its default of 7. In the load run at tt, 44 % of the attempted time points are rejected (147,077 accepted and 64,786 rejected to 4.5 us, CI run on commit afbadb1), and the median step while the pump runs is 10 ps (run LC3), because some edge of the ring, the phase latches, the level shifters or the plates is always in progress.
+   The decks' settings cost 9.5 CPU minutes a pumping microsecond at tt (run s26-Ztt), 1.7 times less than before, and miss the target of 7. Only ngspice's default charge tolerance met it (5.4 minutes, run s26-Ktt), and it stopped two whole-circuit runs (convergence, above). With chgtol 1e-15 the figures agree with the CI run on commit 059e709 (gear, chgtol 1e-16, 50 ps): at tt the output to the last digit (1.999 V), ripple 7.97 against 7.98 mV, efficiency 70.28 against 70.33 % and reverse charge 0.155 against 0.160 %; at fast_hot (run s26-Zfh, 1,481 CPU s against 2,909 s) the output within 0.01 mV, ripple 16.82 against 16.83 mV, efficiency 67.10 against 67.15 % and reverse charge 1.744 against 1.747 %. At slow_cold a pumping microsecond costs about 12 minutes in the ramp run (run build/s26/t/ramp-slow_cold, 3,149 s for 13.5 us, 10 of them before en), and slow devices at 125 C about 11 (run build/s25/s26-Zsc125, 3,915 s for 6 us).
 
-   With the repaired VCO the load run at tt stopped with "timestep too small" at 3.53 us under the 0.2 ns cap, at a clock edge of the VCO's divider flop (runs build/s25/D1 and V2, design failures), so the load and ramp decks cap the step at 50 ps. That costs about 10 % more once the pump runs (run V3) and about 18 CPU minutes more over the ramp bench's quiet 10 us (runs build/s25/Q50 and Q200, stopped at 1.8 and 7.0 us of that phase). At slow_cold a pumping microsecond takes about twice as long as at tt: the load run there reached 2.57 us in 75 minutes beside seven other runs (run build/s25/Lsc), so it does not fit the load bench's 90 minutes.
-
-   At this cost the 8 us step run needs about 100 CPU minutes, more than CI can give it beside the other whole-circuit runs inside its limit, so CI ends it and the step rows stay open; `make heavy` runs it to its end.
+   The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but under a 0.2 ns cap it stopped whole-circuit runs; the decks stay at 1e-3.
 
 Run lengths
-   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. At 0.5 mA the loop's slow tail still moves the output by 2.75 mV/us 3 us after en at tt (run LC3), above the 2 mV/us the load measurement accepts, so the load run lasts 4.5 us and measures its last 0.5 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. The restep run removes the load at 2 us and brings it back at 3.4 us, and the en_toggle run takes en low from 2 to 4 us, each as short as its rows allow. CI runs the load, idle and ramp benches. The step, restep and en_toggle benches are in signoff/heavy.toml for `make heavy`, because with them CI would pass its 120 minutes: in the CI attempt on commit 875ba49 the en_toggle run at fast_hot ended with the output still out of its band (the fast_hot cycling of the VCO), and the step runs were ended by their budget. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.
+   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. The loop's slow tail then sets the lengths (design failures, slow tail after the start-up). At tt the output still moves by 2.75 mV/us 3 us after en (run LC3), above the 2 mV/us the load measurement accepts; at slow devices and 125 C it moves by 9.6 mV/us at 4.5 us and 3.4 mV/us at 6 us (run build/s25/s26-Zsc125). The load run lasts 4.5 us and measures its last 0.5 us, since 6 us would not settle the 125 C crossing either, and the ramp run, whose output at slow_cold was still rising at 13.5 us (1.977 V, CI run on commit 059e709), lasts 15 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. The restep run removes the load at 2 us and brings it back at 3.4 us. The en_toggle run takes en low at 3.25 us, once the output has settled at fast_hot (1.992 V from 3 us, run build/s25/s26-Zfh), for 1 us, in which the precharge pulls the output down to vin, and runs 3.25 us after en returns. CI runs the load, idle, ramp and en_toggle benches at every corner that their rows name, each within the budget in signoff/geldub.toml. The step and restep benches are in signoff/heavy.toml for `make heavy`: at slow_cold the step run would take about 85 CPU minutes, and with both CI would pass its limit. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.

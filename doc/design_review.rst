@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - C1
      - The VCO's clk reached the counters through a NAND of 0.15/0.5 um devices and one inverter, with edges of about 1 ns, and the runs at reltol = 1e-3 stopped at exactly these edges.
      - serious
-     - clk now comes from a kit toggle flop through sg13g2_buf_2, and every latch and flop of the phase generator hangs on kit-cell outputs. The aborts had a second cause, ngspice's charge tolerance, which let a nanosecond step cross any femtofarad node's edge: every run now uses chgtol = 1e-16 C (design failures).
+     - clk now comes from a kit toggle flop through sg13g2_buf_2, and every latch and flop of the phase generator hangs on kit-cell outputs. The aborts had a second cause: a kit flip-flop stops the run when a step longer than about 100 to 200 ps reaches its clock edge, even with kit-cell edges (a lone sg13g2_dfrbp_1 behind two kit inverters). The whole-circuit decks cap the step at 100 ps (design failures, flip-flops under a long step).
      - phase_gen bench at every corner; every whole-circuit run of CI reaching its end.
    * - C2
      - The start-up peak (+2.6 %) and the lowest top plate (-69 mV) were known at tt only.

@@ -65,6 +65,17 @@ def test_load_known_answer(tmp_path):
     assert figures["periods"] == 29
 
 
+def test_load_output_under_vin_is_refused(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 40 * 400 + 1)
+    switch = np.full_like(time, 0.5e-3)
+    columns = load_columns(time, switch, switch)
+    # collapsed output: steady, with a small ripple, but 1.5 V below vin
+    columns["vout"] = -0.3 + 0.0002 * np.sin(2 * np.pi * time / PERIOD)
+    table = measure.read_table(write_table(tmp_path / "load.txt", columns), [])
+    with pytest.raises(measure.MeasureError, match="does not pump"):
+        measure.load_figures(table, 10 * PERIOD, ["isw0", "isw1"])
+
+
 def test_load_reverse_charge_sums_unequal_switches_either_order(tmp_path):
     time = np.linspace(0, 20 * PERIOD, 20 * 400 + 1)
     phase = (time % PERIOD) / PERIOD
@@ -280,6 +291,15 @@ def test_toggle_that_never_recovers_fails(tmp_path):
     vout = np.where(time < 3e-6, 2.0, 1.9)
     table = measure.read_table(write_table(tmp_path / "toggle.txt", toggle_columns(time, vout, vout, vout)), [])
     with pytest.raises(measure.MeasureError, match="not back"):
+        measure.toggle_figures(table, ["top_a", "top_b"])
+
+
+def test_toggle_before_settling_fails(tmp_path):
+    time = np.linspace(0, 9e-6, 9 * 16000 + 1)
+    # still rising by 20 mV/us when en falls at 3 us
+    vout = np.where(time < 3e-6, 1.94 + 0.02e6 * time, 1.2 + 0.8 * np.clip((time - 5.2e-6) / 1e-6, 0, 1))
+    table = measure.read_table(write_table(tmp_path / "toggle.txt", toggle_columns(time, vout, vout, vout)), [])
+    with pytest.raises(measure.MeasureError, match="before en falls"):
         measure.toggle_figures(table, ["top_a", "top_b"])
 
 
