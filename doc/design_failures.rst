@@ -76,10 +76,13 @@ Soft start hid the target under vin
    The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.
 
 Slow tail after the start-up
-   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. With the repaired VCO and the new OTA the crossing at slow_cold and 125 C shows the same tail: the cycle-averaged output is 1.9594, 1.9687, 1.9742 and 1.9778 V at 3.0, 3.5, 4.0 and 4.5 us, with vctrl falling from 0.663 to 0.646 V (schematic, run build/s25/r2-load-slow_cold_temp_125). The steps shrink by about 0.62 every 0.5 us, a time constant of about 1 us. That is the loop's integrator: vctrl moves at gm times the error on vfb into the compensation capacitor, and near the end the output moves only about 1.1 mV per mV of vctrl, so the time constant is Cc / (0.4 gm x 1.1) = 3.75 pF / (0.4 x 10.7 uS x 1.1), about 0.8 us. The same tail ends the ramp run at slow_cold with the output at 1.9772 V and still rising at 13.5 us, so the start-up rows there are refused (clean-clone CI run on commit 059e709). The fix is a smaller compensation capacitor with a larger zero resistor, or more gm, checked against the phase margin once the model exists. It is not built yet.
+   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. With the repaired VCO and the new OTA the crossing at slow_cold and 125 C shows the same tail: the cycle-averaged output is 1.9594, 1.9687, 1.9742 and 1.9778 V at 3.0, 3.5, 4.0 and 4.5 us, with vctrl falling from 0.663 to 0.646 V (schematic, run build/s25/r2-load-slow_cold_temp_125). The steps shrink by about 0.62 every 0.5 us, a time constant of about 1 us. That is the loop's integrator: vctrl moves at gm times the error on vfb into the compensation capacitor, and near the end the output moves only about 1.1 mV per mV of vctrl, so the time constant is Cc / (0.4 gm x 1.1) = 3.75 pF / (0.4 x 10.7 uS x 1.1), about 0.8 us. The same tail ended the ramp run at slow_cold with the output at 1.9772 V and still rising at 13.5 us, so the start-up rows there were refused (clean-clone CI run on commit 059e709); the ramp run now lasts 15 us and settles at 1.9859 V (clean-clone CI run on commit 525e96e). The fix is a smaller compensation capacitor with a larger zero resistor, or more gm, checked against the phase margin once the model exists. It is not built yet.
 
 Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
+
+Start-up into a constant 0.5 mA at slow_cold
+   Started with the 0.5 mA sink of the load bench already drawing, the doubler does not start at slow_cold (schematic, load run at slow_cold with chgtol 1e-14, run build/s25/s26-Ksc). While en is low the precharge holds the output at 1.04 V against the sink. When the pump starts at 0.75 us the output falls instead of rising: to 0.53 V at 1.0 us and under 0 V at 1.15 us, and it ends at -1.45 V with vctrl at 0 V and the VCO at its ceiling (74 plate edges in 0.5 us, against 14 at tt). The top plates stay near 0.5 V instead of vin. The charge switch's boosted gate never reaches its working levels: in the first cycles gn_a0 swings between 0.03 and 0.36 V while its plate is high and reaches only 1.22 V, 0.08 V above vin, while its top plate charges, so the top plate rises from -0.1 to only 0.33 V in 43 ns. The boost node sits at 0.98 V, under vin, when the pump starts, and only the cross-coupled clamp devices lift its low level towards vin, each while the other side's boost is high. Their kick comes from vout, about 1.0 V here, and at -40 C it barely clears the thick-oxide NMOS threshold, so the boost does not build up, the pump delivers less than the sink takes, and the output and the kick fall together. With a resistive load the ramp run starts at slow_cold (4 kOhm, 1.96 V crossed at 12.6 us in the CI run on commit 059e709), and with the old VCO the same load run reached 1.9895 V at 4.5 us (CI run on commit 9a1cb2f); what tipped it since has not been found. With the VCO at its ceiling the run costs about three times as much as at tt; the load run at slow_cold that its CI budget ended on commit 059e709 progressed as slowly, but whether it had collapsed was not read. A likely fix is to hold each boost node at vin while en is low, so that the first kick lifts it to about vin plus the kick; it is not built yet.
 
 VCO short of the 0.5 mA rate at slow_cold
    At slow_cold the divided VCO gave 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, because the reference's degeneration left the slow corner on its gain slope (vco bench). The repaired VCO gives 186 MHz there, and the 0.5 mA rate at slow_cold (83 MHz) needs vctrl = 0.61 V (loop_dc bench).

@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - The start-up peak (+2.6 %) and the lowest top plate (-69 mV) were known at tt only.
      - serious
      - The soft start of the target replaces the floor under vctrl, and the load, ramp, restep and en_toggle runs print the start-up at every corner that their rows name.
-     - startup_overshoot and startup_top_plate rows (ramp bench) at every corner: 0.19 % and 1.11 % overshoot, no top plate below 0 V at tt and fast_hot; restep_top_plate at slow_cold and the en_toggle rows at fast_hot, run by make heavy and on the open list.
+     - startup_overshoot and startup_top_plate rows (ramp bench) at every corner: 0.01, 0.11 and 0.00 % overshoot at tt, slow_cold and fast_hot, lowest top plate -0.016 V; en_toggle rows at fast_hot in CI (1.85 us, +0.19 V); restep_top_plate at slow_cold by make heavy and on the open list.
    * - C3
      - Cells 1 and 3 were clocked on the falling clk edge of a VCO with 59 % duty (64 % at fast_hot), so the eight packets arrived 6.84 and 10.18 ns apart at tt, which explains the 26.7 mV ripple at fast_hot.
      - serious

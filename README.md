@@ -14,30 +14,33 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. The figures come from `.ci/run` on a clean clone of commit 059e709 (this machine, 8 cores), whole-circuit and block benches alike; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. The figures come from `.ci/run` on a clean clone of commit 525e96e (this machine, 8 cores), whole-circuit and block benches alike; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 1.999 V | run ended by its 90-minute budget | 1.992 V | load |
+| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 1.999 V | does not start into the constant 0.5 mA (output -1.45 V in a run at chgtol 1e-14, build/s25/s26-Ksc); the CI run was ended by its 60-minute budget | 1.992 V | load |
 | untrimmed error | within 3.5 % | -0.05 % | as above | -0.38 % | load |
 | ripple at 0.5 mA | at most 20 mV | 8.0 mV | as above | 16.8 mV | load |
 | efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.3 % | as above | 67.1 % | load |
-| reverse charge | at most 5 % | 0.16 % | as above | 1.75 % | load |
-| well minus gate (DR4) | at most 0.1 V | 0.018 V | as above | | load |
-| output at slow devices, 1.14 V, 125 C | within 3.5 % | | 1.975 V at 4.5 us and rising by 9.7 mV/us, refused | | load |
-| no-load input current | at most 200 uA | 7.6 uA (output 2.046 V) | | | idle |
-| start-up to 1.96 V | at most 25 us | 11.8 us | 1.977 V and rising at 13.5 us, refused (1.96 V crossed at 12.6 us) | 11.6 us | ramp |
-| start-up overshoot | at most 3 % | 0.14 % | as above | 0.04 % | ramp |
-| lowest top plate at start-up (DR6) | at least -0.3 V | 0.0 V | as above | -0.016 V | ramp |
+| reverse charge | at most 5 % | 0.15 % | as above | 1.74 % | load |
+| well minus gate (DR4) | at most 0.1 V | 0.017 V | as above | | load |
+| output at slow devices, 1.14 V, 125 C | within 3.5 % | | still moving by 9.6 mV/us at 4.5 us, refused | | load |
+| no-load input current | at most 200 uA | 7.6 uA (output 2.045 V) | | | idle |
+| start-up to 1.96 V | at most 25 us | 11.8 us | 12.6 us | 11.6 us | ramp |
+| start-up overshoot | at most 3 % | 0.01 % | 0.11 % | 0.00 % | ramp |
+| lowest top plate at start-up (DR6) | at least -0.3 V | 0.0 V | 0.0 V | -0.016 V | ramp |
+| recovery after en low and high at 0.5 mA (DR6) | at most 3 us | | | 1.85 us | en_toggle |
+| lowest top plate after en low and high (DR6) | at least -0.3 V | | | +0.19 V | en_toggle |
 | soft start target within 1 % | at most 1.5 us after en | 1.57 us | 1.77 us | 1.55 us | soft_start |
 | clamp above the VCO's stop (DR2) | at least 0 V | 0.100 V | 0.055 V | 0.104 V | vco |
 | loop offset at the 0.1 mA rate | within 6 mV | 9.0 mV | 8.6 mV | 7.2 mV | loop_dc |
 | plate-edge spacing, VCO and phase generator | within 10 % | 1.1 % | 4.8 % | 0.27 % | interleave |
 | output- and charge-switch timing margins (DR1) | at least 0 ns | 0.43 ns and more at every corner | | | switch_timing |
 | step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not run in CI | not run in CI | not run in CI | make heavy |
+| lowest top plate when the load returns | at least -0.3 V | | not run in CI | | make heavy |
 | trimmed error, phase margin, noise, model agreement | | model not built | | | |
 
-The repaired VCO falls smoothly to a stop that its clamp clears at every corner, so the loop now regulates at fast_hot, where the first cut cycled between 1.87 and 2.12 V. At slow_cold the loop settles its last 20 mV with a time constant of about 1 us (schematic, load run at slow_cold and 125 C of the same CI run), set by the compensation capacitor against the OTA's gm, so the load and ramp runs end before the output has settled, and the load run there no longer fits its 90 minutes (design failures, slow tail after the start-up). At the 0.1 mA rate the VCO's clamp leaks 50 to 78 nA into vctrl, which leaves the loop 7 to 9 mV off at vfb; a clamp rework that brings this to 4 mV on the block benches (schematic, runs build/clamp5/loop_dc_CORNER) is saved outside the tree.
+At slow_cold the doubler does not start when its 0.5 mA load already draws a constant current: the charge switches' gate boost, kicked from vout, does not build up at -40 C while the output sits near vin, so the pump delivers less than the sink takes and the output collapses (design failures, start-up into a constant 0.5 mA at slow_cold). With the 4 kOhm load of the ramp run it starts. Where it regulates, the loop settles its last tens of millivolts with a time constant of about 1 us at slow devices (design failures, slow tail after the start-up), so the 125 C crossing is still moving at the end of its run. At the 0.1 mA rate the VCO's clamp leaks 50 to 78 nA into vctrl, which leaves the loop 7 to 9 mV off at vfb; a clamp rework that brings this to 4 mV on the block benches (schematic, runs build/clamp5/loop_dc_CORNER) is saved outside the tree.
 
 ## Running it
 
@@ -46,9 +49,9 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
     make sim     # the doubler at the typical corner, 0.5 mA, with its figures
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On commit 059e709 signoff's spec check took 5776 s on a clean clone on this machine, with the ramp run at slow_cold taking 96 of its 110 minutes and the load run at slow_cold ended by its 90; that run stopped with SIGNOFF FAIL on the three start-up rows at slow_cold, which the open list did not hold yet and now does.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end: `make test` took 4539 s (76 minutes) on a clean clone of commit 525e96e on this machine, against the 60 minutes aimed at; the ramp run at slow_cold, the longest, took about 75 minutes.
 
-A whole-circuit run takes one time step for about 840 devices, and once the pump runs a simulated microsecond costs about 16 CPU minutes at tt with the 50 ps step cap (design note, simulation), about twice that at slow_cold. CI runs the load, idle and ramp benches at every corner that their rows name. The step, restep and en_toggle benches would take it past its limit, so they live in `signoff/heavy.toml`, their rows are on the open list, and `make heavy` runs them at every corner, one run a core.
+A whole-circuit run takes one time step for about 840 devices. The decks cap the step at 100 ps, because a kit flip-flop stops ngspice when a longer step reaches its clock edge, and run at chgtol 1e-15 C, so once the pump runs a simulated microsecond costs about 9.5 CPU minutes at tt (design note, simulation, run build/s25/s26-Ztt), against 16.4 before; the target of 7 is missed. CI runs the load, idle, ramp and en_toggle benches at every corner that their rows name. The step and restep benches would take it past its limit, so they live in `signoff/heavy.toml`, their rows are on the open list, and `make heavy` runs every whole-circuit bench at every corner, one run a core.
 
 ## Layout of the repository
 
