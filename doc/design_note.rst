@@ -91,4 +91,4 @@ Speed
    The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but under a 0.2 ns cap it stopped whole-circuit runs; the decks stay at 1e-3.
 
 Run lengths
-   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. The loop's slow tail then sets the lengths (design failures, slow tail after the start-up). At tt the output still moves by 2.75 mV/us 3 us after en (run LC3), above the 2 mV/us the load measurement accepts; at slow devices and 125 C it moves by 9.6 mV/us at 4.5 us and 3.4 mV/us at 6 us (run build/s25/s26-Zsc125). The load run lasts 4.5 us and measures its last 0.5 us, since 6 us would not settle the 125 C crossing either, and the ramp run, whose output at slow_cold was still rising at 13.5 us (1.977 V, CI run on commit 059e709), lasts 15 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. The restep run removes the load at 2 us and brings it back at 3.4 us. The en_toggle run takes en low at 3.25 us, once the output has settled at fast_hot (1.992 V from 3 us, run build/s25/s26-Zfh), for 1 us, in which the precharge pulls the output down to vin, and runs 3.25 us after en returns. CI runs the load, idle, ramp and en_toggle benches at every corner that their rows name, each within the budget in signoff/geldub.toml. The step and restep benches are in signoff/heavy.toml for `make heavy`: at slow_cold the step run would take about 85 CPU minutes, and with both CI would pass its limit. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.
+   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. The loop's slow tail then sets the lengths (design failures, slow tail after the start-up). At tt the output still moves by 2.75 mV/us 3 us after en (run LC3), above the 2 mV/us the load measurement accepts; at slow devices and 125 C it moves by 9.6 mV/us at 4.5 us and 3.4 mV/us at 6 us (run build/s25/s26-Zsc125). The load run lasts 4.5 us and measures its last 0.5 us, since 6 us would not settle the 125 C crossing either, and the ramp run, whose output at slow_cold was still rising at 13.5 us (1.977 V, CI run on commit 059e709), lasts 15 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. The restep run removes the load at 2 us and brings it back at 3.4 us. The en_toggle run takes en low at 3.25 us, once the output has settled at fast_hot (1.992 V from 3 us, run build/s25/s26-Zfh), for 1 us, in which the precharge pulls the output down to vin, and runs 3.25 us after en returns. CI runs the load, idle, ramp and en_toggle benches at every corner that their rows name, each within the budget in signoff/geldub.toml. The step and restep benches are in signoff/heavy.toml for `make heavy`: at slow_cold the step run would take about 85 CPU minutes (an estimate from the ramp run's cost of a pumping microsecond there; no step run has reached its end with the repaired VCO), and with both CI would pass its limit. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.
