@@ -140,6 +140,14 @@ def drift(starts, stops, means):
     return float(np.polyfit(centres, means, 1)[0])
 
 
+def refuse_drift(time, vout, edges, where):
+    """Refuse a window whose cycle-averaged output moves faster than DRIFT_MV_PER_US; return its slope, V/s."""
+    slope = drift(*cycle_averages(time, vout, edges))
+    if abs(slope) * 1e-3 > DRIFT_MV_PER_US:
+        raise MeasureError(f"the output still moves by {slope * 1e-3:.3g} mV/us {where}")
+    return slope
+
+
 def hv_stress(table):
     """Largest gate-source or gate-drain voltage of the output and charge switches of one side."""
     pairs = [("gate", "top"), ("gate", "vout"), ("boost", "vin"), ("boost", "top")]
@@ -170,9 +178,7 @@ def load_figures(table, start, switches):
     if vout <= vin:
         raise MeasureError(f"the output sits at {vout:.4g} V, not above vin ({vin:.4g} V): the doubler does not pump")
     edges = marker_edges(table, "marker", first)
-    slope = drift(*cycle_averages(time, table["vout"], edges[edges <= last]))
-    if abs(slope) * 1e-3 > DRIFT_MV_PER_US:
-        raise MeasureError(f"the output still moves by {slope * 1e-3:.3g} mV/us in the window")
+    slope = refuse_drift(time, table["vout"], edges[edges <= last], "in the window")
     _, window = _clip(time, table["vout"], first, last)
     power_out = mean(time, table["vout"] * table["iout"], first, last)
     power_in = mean(time, table["vin"] * table["ivin"], first, last) + mean(time, table["vdd"] * table["ivdd"], first, last)
@@ -306,9 +312,7 @@ def toggle_figures(table, tops, band_pct=1.0, span=0.5e-6):
     back = float(backs[0])
     before = mean(time, table["vout"], fall - span, fall)
     edges = marker_edges(table, "marker", fall - span)
-    slope = drift(*cycle_averages(time, table["vout"], edges[edges <= fall]))
-    if abs(slope) * 1e-3 > DRIFT_MV_PER_US:
-        raise MeasureError(f"the output still moves by {slope * 1e-3:.3g} mV/us before en falls")
+    refuse_drift(time, table["vout"], edges[edges <= fall], "before en falls")
     starts, stops, means = cycle_averages(time, table["vout"], marker_edges(table, "marker", back))
     outside = np.nonzero(np.abs(means - before) > band_pct / 100 * before)[0]
     if len(outside) and outside[-1] == len(means) - 1:

@@ -67,7 +67,7 @@ Flip-flops under a long step
    The "timestep too small" stops come from the kit's flip-flops when a long step reaches their clock edge, not from the charge tolerance alone. A sg13g2_dfrbp_1 toggle alone, clocked through two kit inverters from a 100 MHz sine, stopped within 2.1 us under a 1 ns step cap with gear and trapezoidal integration and with chgtol from 1e-14 to 1e-16 C; neither itl4 = 100, gmin = 1e-10 nor rshunt = 1e9 cured it, and only backward Euler ran through, with 41,469 points. Under a 200 ps cap two of five settings stopped, and under 100 ps and 50 ps none did (runs build/s26/ff/run_*). Clocked from a pulse source, whose edges are breakpoints, the same flop ran through at 1 ns, which is why a pump slice clocked from a source ran at a 1 ns cap while every whole-circuit run at 1 ns or 0.5 ns stopped between 0.59 and 0.74 us, as the VCO's first edges reached its divider (runs build/s25/s26-W1tt, W1sc, W1fh, W2tt, W4tt and X1tt), and three at 0.2 ns stopped at 0.84, 1.33 and 2.03 us (runs s26-X5fh, X2tt and W3tt). The VCO alone stopped the same way at 1 ns and ran through with its flop replaced by an inverter (runs build/s26/vv/run_noflop_*). The decks therefore cap the step at 100 ps, and within that cap the charge tolerance can be 1e-15 C.
 
 Trapezoidal ringing in the switch currents
-   With the trapezoidal method, chgtol 1e-15 C and the 100 ps cap, the load run at fast_hot took 1,032 CPU s against 2,909 s in the CI run on commit 059e709, and its output, ripple and efficiency agreed within 1 mV, 0.2 mV and 0.1 % (run build/s25/s26-Y2fh). Its reverse charge read 10.3 % against 1.75 %: the current in an output switch changed sign at 5,894 of its 6,943 points in the measured 0.5 us, against 151 of 25,295 with gear (run build/s25/V3), which is the trapezoidal rule's ringing on a capacitive branch. The decks use gear.
+   With the trapezoidal method, chgtol 1e-15 C and the 100 ps cap, the load run at fast_hot took 1,032 CPU s against 2,909 s in the CI run on commit 059e709, and its output, ripple and efficiency agreed within 1 mV, 0.2 mV and 0.1 % (schematic, run build/s25/s26-Y2fh). Its reverse charge read 10.3 % against 1.75 %: the current in an output switch changed sign at 5,894 of its 6,943 points in the measured 0.5 us, against 151 of 25,295 with gear (run build/s25/V3), which is the trapezoidal rule's ringing on a capacitive branch. The decks use gear.
 
 No-load start-up overshoot
    The soft start paced the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharged it, over milliseconds (idle bench, run idle_tt). The soft start now lifts the divider tap with a decaying current, so the loop regulates the output along a rising target, and a 0.2 pF feedforward capacitor across the divider removes the tap's 140 ns lag. At no load the output now peaks at 2.018 V (+0.9 %) at tt (run IC3).

@@ -86,7 +86,7 @@ Speed
         - 
         - 5.4 (1,307 s for 4.5 us, 62,162 accepted and 14,730 rejected points, 314,947 iterations)
 
-   The decks' settings cost 9.5 CPU minutes a pumping microsecond at tt (run s26-Ztt), 1.7 times less than before, and miss the target of 7. Only ngspice's default charge tolerance met it (5.4 minutes, run s26-Ktt), and it stopped two whole-circuit runs (convergence, above). With chgtol 1e-15 the figures agree with the CI run on commit 059e709 (gear, chgtol 1e-16, 50 ps): at tt the output to the last digit (1.999 V), ripple 7.97 against 7.98 mV, efficiency 70.28 against 70.33 % and reverse charge 0.155 against 0.160 %; at fast_hot (run s26-Zfh, 1,481 CPU s against 2,909 s) the output within 0.01 mV, ripple 16.82 against 16.83 mV, efficiency 67.10 against 67.15 % and reverse charge 1.744 against 1.747 %. At slow_cold a pumping microsecond costs about 12 minutes in the ramp run (run build/s26/t/ramp-slow_cold, 3,149 s for 13.5 us, 10 of them before en), and slow devices at 125 C about 11 (run build/s25/s26-Zsc125, 3,915 s for 6 us). In the clean-clone CI run on commit 525e96e `make test` took 4,539 s on 8 cores, against the 60 minutes aimed at: the whole-circuit runs took 4,524 s (ramp at slow_cold), 3,550 s (ramp at tt), 2,744 s (load at slow devices and 125 C), 2,580 s (ramp at fast_hot), 2,352 s (en_toggle at fast_hot), 2,287 s (load at tt), 1,487 s (load at fast_hot) and 514 s (idle at tt), and the load run at slow_cold was ended by its 60-minute budget (design failures, start-up into a constant 0.5 mA at slow_cold).
+   The decks' settings cost 9.5 CPU minutes a pumping microsecond at tt (run s26-Ztt), 1.7 times less than before, and miss the target of 7. Only ngspice's default charge tolerance met it (5.4 minutes, run s26-Ktt), and it stopped two whole-circuit runs (convergence, above). With chgtol 1e-15 the schematic figures agree with the CI run on commit 059e709 (gear, chgtol 1e-16, 50 ps): at tt the output to the last digit (1.999 V), ripple 7.97 against 7.98 mV, efficiency 70.28 against 70.33 % and reverse charge 0.155 against 0.160 %; at fast_hot (run s26-Zfh, 1,481 CPU s against 2,909 s) the output within 0.01 mV, ripple 16.82 against 16.83 mV, efficiency 67.10 against 67.15 % and reverse charge 1.744 against 1.747 %. At slow_cold a pumping microsecond costs about 12 minutes in the ramp run (run build/s26/t/ramp-slow_cold, 3,149 s for 13.5 us, 10 of them before en), and slow devices at 125 C about 11 (run build/s25/s26-Zsc125, 3,915 s for 6 us). In the clean-clone CI run on commit 525e96e `make test` took 4,539 s on 8 cores, against the 60 minutes aimed at: the whole-circuit runs took 4,524 s (ramp at slow_cold), 3,550 s (ramp at tt), 2,744 s (load at slow devices and 125 C), 2,580 s (ramp at fast_hot), 2,352 s (en_toggle at fast_hot), 2,287 s (load at tt), 1,487 s (load at fast_hot) and 514 s (idle at tt), and the load run at slow_cold was ended by its 60-minute budget (design failures, start-up into a constant 0.5 mA at slow_cold).
 
    The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but under a 0.2 ns cap it stopped whole-circuit runs; the decks stay at 1e-3.
 
