@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml signoff/heavy.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all top sim test unit signoff pending heavy clean
 
@@ -26,7 +26,7 @@ JOBS ?= 8
 heavy: top
 	@mkdir -p build
 	@for bench in $(HEAVY); do for corner in $(CORNERS); do echo $$bench $$corner; done; done | \
-		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim signoff/heavy.toml $$0 --corner $$1 --out build/heavy/$$0-$$1 > build/heavy-$$0-$$1.log 2>&1; tail -n 3 build/heavy-$$0-$$1.log'
+		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim signoff/geldub.toml $$0 --corner $$1 --out build/heavy/$$0-$$1 > build/heavy-$$0-$$1.log 2>&1; tail -n 3 build/heavy-$$0-$$1.log'
 
 unit:
 	$(PYTHON) -m pytest -q tests

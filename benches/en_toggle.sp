@@ -7,9 +7,9 @@ Geldub en_toggle: en low for 1 us at 0.5 mA, then released
 * cell periods.
 .param t_en_fall=3.75u t_en_back=4.75u
 
-* Load: 0.5 mA and 10 pF
-Iload vout 0 pwl(0 0 20n 0.5m)
-Cload vout 0 10p
+* Load: the mirror sink at 0.5 mA from power-up
+.include sink.sp
+Iload_ref 0 sink_ref pwl(0 0 20n 0.5m)
 
 .control
 set num_threads=1

@@ -2,10 +2,10 @@ Geldub load: 0.5 mA steady state at trim code 8
 .include ../spice/geldub.spice
 .include fixture.sp
 
-* Load: 0.5 mA sink, brought in with the supply, and 10 pF
-Vprobe vout load 0
-Iload load 0 pwl(0 0 20n 0.5m)
-Cload load 0 10p
+* Load: 0.5 mA through the mirror sink from power-up, as a bias load of the
+* host chip draws it, and 10 pF
+.include sink.sp
+Iload_ref 0 sink_ref pwl(0 0 20n 0.5m)
 
 * The output reaches its target about 1.5 us after en. The loop's slow tail then
 * needs 2 us more at tt before the output moves by under 2 mV/us. The run lasts

@@ -197,6 +197,7 @@ def load_figures(table, start, switches):
         "periods": len(marker_edges(table, "marker", first)) - len(marker_edges(table, "marker", last)),
         "window_us": 1e6 * (last - first),
         "drift_mv_per_us": slope * 1e-3,
+        "iout_ma": 1e3 * mean(time, table["iout"], first, last),
     }
     if "vctrl" in table:
         figures["vctrl_v"] = mean(time, table["vctrl"], first, last)
@@ -221,9 +222,40 @@ def idle_figures(table, start):
     return figures
 
 
-def step_figures(table, step, band_pct=1.0, ringing_from=4e-6, ringing_to=6e-6, final_span=1e-6):
-    """Load-step recovery on the cycle-averaged output."""
+def half_period_edges(table, start=None):
+    """Rising and falling marker edges together, so that each interval holds half a cell period."""
+    edges = np.sort(np.concatenate((marker_edges(table, "marker", start), marker_edges(table, "marker", start, rising=False))))
+    return edges
+
+
+def tail_fit(time, value, shortest=0.1e-6, longest=100e-6, count=61):
+    """Best monotonic tail a + b exp(-(t - t0) / tau) or straight line through the samples.
+
+    The time constant is searched on a log grid, and a and b come from least squares at each one;
+    the fit with the least squared error is kept. Returns its residual and time constant (inf for the line).
+    """
+    if len(time) < 4:
+        raise MeasureError("fewer than four samples to fit a tail")
+    span = time - time[0]
+    best = None
+    for tau in list(np.geomspace(shortest, longest, count)) + [math.inf]:
+        shape = span if math.isinf(tau) else np.exp(-span / tau)
+        basis = np.column_stack((np.ones_like(span), shape))
+        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+        residual = value - basis @ coefficients
+        error = float(np.sum(residual ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, residual)
+    return best[2], best[1]
+
+
+def step_figures(table, step, settled_span=1e-6, band_pct=1.0, ringing_from=4e-6, ringing_to=6e-6, final_span=1e-6):
+    """Load-step recovery on the cycle-averaged output, from a settled output before the step."""
     time = table["time"]
+    if not time[0] <= step - settled_span < step < time[-1]:
+        raise MeasureError(f"the step at {step:g} s leaves no settled span of {settled_span:g} s before it in the run")
+    before = half_period_edges(table, step - settled_span)
+    refuse_drift(time, table["vout"], before[before <= step], "before the step")
     starts, stops, means = cycle_averages(time, table["vout"], marker_edges(table, "marker"))
     if stops[-1] < time[-1] - final_span:
         raise MeasureError("the marker stops before the final span")
@@ -239,16 +271,25 @@ def step_figures(table, step, band_pct=1.0, ringing_from=4e-6, ringing_to=6e-6, 
     lowest = int(np.argmin(means))
     droop = final - float(means[lowest])
     overshoot = max(0.0, float(np.max(means[lowest:])) - final)
+    # Ringing is what is left about the best monotonic tail, so that a slow
+    # approach to the final value does not read as ringing.
     ring = (starts >= step + ringing_from) & (stops <= step + ringing_to)
-    if np.count_nonzero(ring) < 2:
-        raise MeasureError("fewer than two cell periods in the ringing window")
+    if np.count_nonzero(ring) < 4:
+        raise MeasureError("fewer than four cell periods in the ringing window")
+    centres = 0.5 * (starts[ring] + stops[ring])
+    residual, tau = tail_fit(centres, means[ring])
     figures = {
         "settle_us": 1e6 * settle,
         "overshoot_pct": 100 * overshoot / final,
-        "ringing_mv": 1e3 * float(np.max(means[ring]) - np.min(means[ring])),
+        "ringing_mv": 1e3 * float(np.max(residual) - np.min(residual)),
+        "ringing_spread_mv": 1e3 * float(np.max(means[ring]) - np.min(means[ring])),
+        "tail_tau_us": 1e6 * tau if math.isfinite(tau) else 1e3,
         "droop_mv": 1e3 * droop,
         "final_v": final,
     }
+    if "iout" in table:
+        figures["iout_before_ma"] = 1e3 * mean(time, table["iout"], step - settled_span, step)
+        figures["iout_final_ma"] = 1e3 * mean(time, table["iout"], time[-1] - final_span, time[-1])
     if all(name in table for name in STRESS):
         figures["hv_stress_v"] = hv_stress(table)
     if "top" in table:

@@ -2,9 +2,9 @@ Geldub restep: 0.5 mA removed at 2 us and reapplied at 3.4 us, after the VCO has
 .include ../spice/geldub.spice
 .include fixture.sp
 
-* Load: 0.5 mA, off from 2.1 to 3.4 us, and 10 pF
-Iload vout 0 pwl(0 0 20n 0.5m 2u 0.5m 2.1u 0 3.4u 0 3.5u 0.5m)
-Cload vout 0 10p
+* Load: the mirror sink at 0.5 mA, off from 2.1 to 3.4 us
+.include sink.sp
+Iload_ref 0 sink_ref pwl(0 0 20n 0.5m 2u 0.5m 2.1u 0 3.4u 0 3.5u 0.5m)
 
 .control
 set num_threads=1

@@ -1,23 +1,28 @@
-Geldub step: load from 0.1 to 0.5 mA in 100 ns at 2 us
+Geldub step: load from 0.1 to 0.5 mA in 100 ns, once the 0.1 mA output has settled
 .include ../spice/geldub.spice
 .include fixture.sp
 
-* Load: stepped sink and 10 pF
-Iload vout 0 pwl(0 0 20n 0.1m 2u 0.1m 2.1u 0.5m)
-Cload vout 0 10p
+* Load: the mirror sink at 0.1 mA from power-up, stepped to 0.5 mA at t_step
+* The output settles along the soft start's target by about 2.5 us, and the
+* measurement refuses a step whose last microsecond before it still moves. The
+* run ends 6 us after the step, the end of the ringing window.
+.param t_step=3.5u
+.include sink.sp
+Iload_ref 0 sink_ref pwl(0 0 20n 0.1m {t_step} 0.1m {t_step+100n} 0.5m)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.plate_a0) v(xdut.top_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
+save v(vout) v(vin) i(vprobe) v(xdut.plate_a0) v(xdut.top_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 option reltol=1e-3 chgtol=1e-15
-tran 1n 8u 0 100p uic
+tran 1n 9.5u 0 100p uic
 rusage all
+let iout = i(vprobe)
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)
 let gate = v(xdut.xsw0.gp_a)
 let boost = v(xdut.gn_a0)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vout vin marker top gate boost
+wrdata step.txt vout iout vin marker top gate boost
 .endc
 .end

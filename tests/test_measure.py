@@ -126,15 +126,15 @@ def bump(time, centre, height, width=0.3e-6):
 def test_step_known_answer(tmp_path):
     time = np.linspace(0, 7e-6, 7 * 16000 + 1)
     step = 1e-6
-    # 100 mV droop at 1.3 us, then 30 mV of overshoot at 2.5 us
-    response = 2.0 - bump(time, 1.3e-6, 0.1) + bump(time, 2.5e-6, 0.03)
+    # 100 mV droop at 1.9 us, then 30 mV of overshoot at 2.8 us, both flat before the step
+    response = 2.0 - bump(time, 1.9e-6, 0.1) + bump(time, 2.8e-6, 0.03)
     table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
     figures = measure.step_figures(table, step)
     assert figures["final_v"] == pytest.approx(2.0, abs=1e-4)
     assert figures["droop_mv"] == pytest.approx(100, rel=0.02)
     assert figures["overshoot_pct"] == pytest.approx(1.5, rel=0.02)
-    # the overshoot falls back into the 20 mV band at 2.5 + 0.3 * sqrt(ln 1.5) us
-    assert figures["settle_us"] == pytest.approx(1.5 + 0.3 * math.sqrt(math.log(1.5)), abs=0.07)
+    # the overshoot falls back into the 20 mV band at 2.8 + 0.3 * sqrt(ln 1.5) us
+    assert figures["settle_us"] == pytest.approx(1.8 + 0.3 * math.sqrt(math.log(1.5)), abs=0.07)
     assert figures["ringing_mv"] < 0.1
 
 
@@ -147,9 +147,9 @@ def test_step_ringing_is_seen_in_the_late_window(tmp_path):
 
 def test_step_overshoot_picks_the_larger_of_two_peaks_in_either_order(tmp_path):
     time = np.linspace(0, 7e-6, 7 * 16000 + 1)
-    dip = bump(time, 1.3e-6, 0.05)
+    dip = bump(time, 1.9e-6, 0.05)
     for first, second in [(0.01, 0.04), (0.04, 0.01)]:
-        response = 2.0 - dip + bump(time, 2.5e-6, first) + bump(time, 3.5e-6, second)
+        response = 2.0 - dip + bump(time, 2.8e-6, first) + bump(time, 3.8e-6, second)
         table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
         assert measure.step_figures(table, 1e-6)["overshoot_pct"] == pytest.approx(2.0, rel=0.02)
 
@@ -164,6 +164,48 @@ def test_step_higher_level_before_the_step_is_no_overshoot(tmp_path):
     figures = measure.step_figures(table, 1e-6)
     assert figures["overshoot_pct"] == pytest.approx(0.4, rel=0.03)
     assert figures["droop_mv"] == pytest.approx(58.4, rel=0.03)
+
+def tail_response(time, step, amplitude, tau=3e-6):
+    """Output that approaches 2.0 V after the step with one slow time constant, flat before it."""
+    after = np.clip(time - step, 0, None)
+    return 2.0 - amplitude * np.exp(-after / tau) * (time > step) - amplitude * (time <= step)
+
+
+@pytest.mark.parametrize("amplitude", [0.05, -0.05])
+def test_step_slow_tail_is_no_ringing_from_either_side(tmp_path, amplitude):
+    time = np.linspace(0, 8e-6, 8 * 16000 + 1)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, tail_response(time, 1e-6, amplitude))), [])
+    figures = measure.step_figures(table, 1e-6)
+    # the window's own spread, about 50 mV x (exp(-4/3) - exp(-2)), is a tail and no ringing
+    assert figures["ringing_spread_mv"] > 5.5
+    assert figures["ringing_mv"] < 0.2
+    assert figures["tail_tau_us"] == pytest.approx(3.0, rel=0.1)
+
+
+def test_step_ringing_on_a_tail_is_seen(tmp_path):
+    time = np.linspace(0, 8e-6, 8 * 16000 + 1)
+    # 3 mV of 1 MHz ringing on the slow tail, 6 mV peak to peak
+    ringing = 0.003 * np.sin(2 * np.pi * (time - 1e-6) / 1e-6) * (time > 1e-6)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, tail_response(time, 1e-6, 0.05) + ringing)), [])
+    # the fitted tail takes a little of the ringing's slope, so it reads up to 15 % high
+    assert measure.step_figures(table, 1e-6)["ringing_mv"] == pytest.approx(6.0, rel=0.15)
+
+
+def test_step_from_a_moving_output_is_refused(tmp_path):
+    time = np.linspace(0, 8e-6, 8 * 16000 + 1)
+    # still rising by 5 mV/us when the load steps
+    response = 1.99 + 5e3 * np.clip(time, None, 1e-6)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, response)), [])
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        measure.step_figures(table, 1e-6)
+
+
+def test_step_without_a_settled_span_before_it_fails(tmp_path):
+    time = np.linspace(0, 8e-6, 8 * 16000 + 1)
+    table = measure.read_table(write_table(tmp_path / "step.txt", step_columns(time, np.full_like(time, 2.0))), [])
+    with pytest.raises(measure.MeasureError, match="settled span"):
+        measure.step_figures(table, 0.5e-6)
+
 
 # Ramp and idle benches
 
