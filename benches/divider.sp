@@ -20,7 +20,7 @@ Rtrim3 trim3_source trim3 1k
 Xdut vout vfb trim0 trim1 trim2 trim3 vdd 0 fb_divider
 
 * OTA input device as the load on vfb, source at its tail level
-XMload tail_node vfb tail_node 0 sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u ps=3.36u
+XMload tail_node vfb tail_node 0 sg13_lv_nmos w=1u l=4u ng=2 ad=0.19p as=0.34p pd=0.76u ps=2.36u
 Vtail tail_node 0 0.35
 
 .control

@@ -16,8 +16,8 @@ Rref ref_src vref 10k
 Vfb fb_src 0 {vfbset}
 Rfb fb_src vfb 10k
 Xota vfb vref vctrl nbias vdd 0 ota
-XRcomp vctrl comp 0 rhigh w=0.5u l=30u
-XCcomp comp 0 cap_cmim w=50u l=50u
+XRcomp vctrl comp 0 rppd w=0.5u l=21.5u b=3
+XCcomp comp 0 cap_cmim w=63.2u l=63.2u
 Cvctrl vctrl 0 20f
 Xvco vctrl en_loop clk nbias vdd 0 vco
 Cclk clk 0 40f
@@ -181,8 +181,13 @@ rusage all
 * The sweep starts at vfb = 1.0 V, with vctrl at its bottom, because an upward
 * sweep loses the DC solution through the ring's balance point near 0.9 V at
 * slow_cold.
+* The parked fit VCO's source goes back to its start value: left at the last
+* search point (0.5 V at slow_cold) its floating control branch stopped the
+* operating point there.
 alterparam enloop = 1
 alterparam enfit = 0
+alterparam vset = 0.7
+alterparam vpre = 0
 reset
 destroy all
 dc Vfb 1.0 0.7 -0.1m

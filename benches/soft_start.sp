@@ -30,8 +30,8 @@ Rout vout_s vout 1k
 Xbias nbias vdd 0 bias
 Xdivider vout vfb trim0 trim1 trim2 trim3 vdd 0 fb_divider
 Xota vfb vref vctrl nbias vdd 0 ota
-XRcomp vctrl comp 0 rhigh w=0.5u l=30u
-XCcomp comp 0 cap_cmim w=50u l=50u
+XRcomp vctrl comp 0 rppd w=0.5u l=21.5u b=3
+XCcomp comp 0 cap_cmim w=63.2u l=63.2u
 Cvctrl vctrl 0 20f
 Cvfb vfb 0 10f
 
@@ -47,8 +47,8 @@ Vout_reg vout_reg_s 0 pwl(0 0 20n 2.0)
 Rout_reg vout_reg_s vout_reg 1k
 Xdivider_reg vout_reg vfb_reg trim0 trim1 trim2 trim3 vdd 0 fb_divider
 Xota_reg vfb_reg vref vctrl_reg nbias vdd 0 ota
-XRcomp_reg vctrl_reg comp_reg 0 rhigh w=0.5u l=30u
-XCcomp_reg comp_reg 0 cap_cmim w=50u l=50u
+XRcomp_reg vctrl_reg comp_reg 0 rppd w=0.5u l=21.5u b=3
+XCcomp_reg comp_reg 0 cap_cmim w=63.2u l=63.2u
 Cvctrl_reg vctrl_reg 0 20f
 Cvfb_reg vfb_reg 0 10f
 Xsoft_reg en vfb_reg vdd 0 soft_start

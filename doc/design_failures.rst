@@ -76,7 +76,7 @@ Soft start hid the target under vin
    The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.
 
 Slow tail after the start-up
-   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. With the repaired VCO and the new OTA the crossing at slow_cold and 125 C shows the same tail: the cycle-averaged output is 1.9594, 1.9687, 1.9742 and 1.9778 V at 3.0, 3.5, 4.0 and 4.5 us, with vctrl falling from 0.663 to 0.646 V (schematic, run build/s25/r2-load-slow_cold_temp_125). The steps shrink by about 0.62 every 0.5 us, a time constant of about 1 us. That is the loop's integrator: vctrl moves at gm times the error on vfb into the compensation capacitor, and near the end the output moves only about 1.1 mV per mV of vctrl, so the time constant is Cc / (0.4 gm x 1.1) = 3.75 pF / (0.4 x 10.7 uS x 1.1), about 0.8 us. The same tail ended the ramp run at slow_cold with the output at 1.9772 V and still rising at 13.5 us, so the start-up rows there were refused (clean-clone CI run on commit 059e709); the ramp run now lasts 15 us and settles at 1.9859 V (clean-clone CI run on commit 525e96e). The fix is a smaller compensation capacitor with a larger zero resistor, or more gm, checked against the phase margin once the model exists. It is not built yet.
+   At 0.5 mA the output still rose by 2.75 mV/us 3 us after en at tt (run LC3), because the loop settles its last few millivolts with a time constant of about 0.5 us. The load measurement refuses a window that moves by more than 2 mV/us, so the load run was lengthened to 4.5 us rather than the gate eased. At slow_cold the tail is slower still: the output is at 1.9807 V at 3.5 us and 1.9895 V at 4.5 us, still rising by 6.2 mV/us, with vctrl at 0.50 V, well above the OTA's floor of 0.35 V (load run of the clean-clone CI run on commit 9a1cb2f). vctrl falls by only about 10 mV/us there. This matches the OTA's 10.7 uS at slow_cold (ota_ac bench, schematic, run build/lead/ota-slow_cold) driving the 3.75 pF compensation from the 4 mV that a 10 mV output error leaves on vfb. So the loop's last 20 mV take microseconds. The crossing at 125 C and the ramp run at slow_cold show the same tail. With the repaired VCO and the new OTA the crossing at slow_cold and 125 C shows the same tail: the cycle-averaged output is 1.9594, 1.9687, 1.9742 and 1.9778 V at 3.0, 3.5, 4.0 and 4.5 us, with vctrl falling from 0.663 to 0.646 V (schematic, run build/s25/r2-load-slow_cold_temp_125). The steps shrink by about 0.62 every 0.5 us, a time constant of about 1 us. That is the loop's integrator: vctrl moves at gm times the error on vfb into the compensation capacitor, and near the end the output moves only about 1.1 mV per mV of vctrl, so the time constant is Cc / (0.4 gm x 1.1) = 3.75 pF / (0.4 x 10.7 uS x 1.1), about 0.8 us. The same tail ended the ramp run at slow_cold with the output at 1.9772 V and still rising at 13.5 us, so the start-up rows there were refused (clean-clone CI run on commit 059e709); the ramp run now lasts 15 us and settles at 1.9859 V (clean-clone CI run on commit 525e96e). The fix is a smaller compensation capacitor with a larger zero resistor, or more gm, checked against the phase margin once the model exists. The loop model (design note, loop model) showed that no resistor and capacitor alone meet both ends: at slow_cold and 0.5 mA the pump and VCO are a flat gain of about 0.95, so the crossover is gm over Cc, while at fast_hot and 0.1 mA the pump is an integrator with 42 ns of half-packet delay, which needs the zero near 0.5 MHz; with the old OTA, rhigh or rppd from 40 to 200 kOhm and 1.5 to 9 pF, the best left 35 to 39 degrees with a crossover of 0.19 to 0.22 MHz. The OTA now raises its gm where vctrl is low (heavy load), and the model gives a crossover of 0.54 MHz there and a tail of 0.64 us, against 0.19 MHz and 1.18 us before. No whole-circuit run has checked it yet.
 
 Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
@@ -101,6 +101,9 @@ VCO repair
 Load run stopped at the divider flop's clock edge
    With the repaired VCO the load run at tt stopped with "timestep too small" at 3.53 us, reported at node vin, at the same time in two runs (build/s25/D1 and a clone with the repair). The run saved the ring and divider nodes, and at that instant buf2 falls and the divider flop's clock starts to rise. Relaxed tolerances (vntol 5e-5, abstol 1e-11, rshunt 1e11) stopped it earlier, at 1.97 us (run build/s25/V2). A 50 ps step cap ran through to 4.5 us (run build/s25/V3, 3,944 CPU s) and reached each point about 10 % later in CPU time than the 0.2 ns run that stopped, so the load deck caps its step at 50 ps.
 
+Long OTA pair slowed the OTA
+   The 2u/16u pair, chosen for gm near 10 uS at 1.5 uA a side, put half a picofarad of gate on its tail node against 2 gm. The short-circuit gm lagged 7 degrees at 1 MHz and 21 at 3 MHz, a pole near 7 MHz (6.2 to 8.3 MHz over corners, ota_ac bench with out held, runs build/base/ota_ac2-CORNER), while the mirror node alone rolls off near 13 MHz, which the bench used to report as the second pole. With that phase the old loop had 34 degrees at fast_hot and 0.1 mA in the model. A 1u/4u pair at the same current brings the pole to 15 MHz or more.
+
 Light-load offset of the loop
    The loop_dc bench found vfb - vref at the 0.1 mA rate of 13.1 mV at tt, 11.5 mV at slow_cold and 21.4 mV at fast_hot (schematic, runs build/ota5/base_loop_dc_CORNER), where 6 mV is the project's row. The OTA's gain collapsed at the top of its output range: the 3u/4u mirror load ran in strong inversion with its mirror node near 0.6 V, so at light load the output branch had only 0.21 to 0.37 V and sat near triode. A wide, short load near weak inversion (20u/2.5u) raises the mirror node and lowers the saturation voltage, and the offset fell to 9.0, 8.6 and 7.2 mV. The rest is the 50 to 78 nA that the VCO's vctrl clamp draws just below its onset at the 0.1 mA point, which costs I/gm of 6 to 7 mV at vfb; in a run with a VCO copy without the clamp the old OTA gave 5.8 mV at tt (build/ota5/scratch). The same current sets the no-load output: parked just above the stop, the VCO's clamp draws about 140 nA at tt, which holds vfb some 14 mV above vref, and the idle run reads 2.046 V at 2.5 to 4 us (run build/s25/r2-idle-oldss). A second attempt, not in the tree yet, lowers that current: a reference diode twelve times wider than the first (72u/0.5u) and a wide, short clamp (6u/0.3u) that stays in weak inversion up to the OTA's tail current, so its leakage falls steeply below the clamp level. On the block benches it gives 4.2, 3.6 and 4.0 mV at the 0.1 mA rate with the clamp 0.107, 0.052 and 0.121 V above the stop, and every check of the vco bench passes (schematic, runs build/clamp5/loop_dc_CORNER and vco_CORNER; saved as build/clamp5/clamp.patch). Its first candidate raised the clamp to 0.90 V at slow_cold, and the loop_dc sweep then lost its DC solution near vctrl 0.89 V, where the ring's balance point lies. The same runs show 23.2 uA into the VCO at its stop at fast_hot against 7.5 uA before, with ring2 parked at 0.60 V, not yet explained, so the whole circuit has not run with it. One device cannot both hold the OTA's full tail under the OTA's top at fast_hot and leak little 0.14 V lower, because it rises at most e-fold per kT/q (34 mV at 125 C); a clamp with gain would need two more devices and a check of its own loop.
 
@@ -124,6 +127,9 @@ soft_start bench ran a VCO for half an hour
 
 soft_start bench withheld its figures
    The bench repeated the limits of its two rows and quit with an error when the target was late, so the leakage row printed no figure either. It still fails on a run that ends early, on less than 0.1 uA into vfb at en, on a target that starts more than 0.2 V above vin, never falls short or is still 0.1 % short at the end. The two rows now judge the figures against their limits.
+
+Parked VCO stopped the loop_dc operating point
+   With the 1u/4u pair the loop_dc bench lost its DC transfer at slow_cold: the operating point at vfb = 1.0 V failed through gmin and source stepping and a transient start (run build/new/loop_dc-slow_cold). The parked fit VCO's source was left at the last point of the rate search, 0.5 V, and its floating control branch made the matrix singular; put back to its start value before the sweep, the same circuit runs (run build/new/loop_dc2-slow_cold). The comp bench met the same trouble with a running VCO on vctrl, whose operating point is the ring's balance point, and parks it instead: at tt the two read within 15 fF. A 1 MOhm rhigh and 0.8 pF filter on the gate of the OTA's boost, which kept the boost from answering vctrl through the mirror's delay, made the loop_dc operating point at slow_cold fail again from any start; with an ideal resistor, or without the capacitor, it converged. The filter was left out (the first run in build/final/loop_dc-slow_cold, since overwritten, and hand runs of its deck).
 
 Truncated runs read as whole
    The whole-circuit decks write their waveform even when the transient stops early, and measure.py read the last 0.5 us of what was written. The load run at tt with the VCO repair stopped at 3.53 us and was refused only because its output still moved. measure.py now takes the run's stop time (--end) and refuses a table that ends before it, and a unit test holds this.

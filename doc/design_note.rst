@@ -27,16 +27,61 @@ Divider
    An rhigh string of about 2 MOhm with sixteen taps and a binary tree of transmission gates gives vfb = 0.4 vout at code 8 and 0.5 % of the output a code. The gates only see tap voltages near 0.8 V. Segments are 2 um wide, which holds every code step between 0.48 and 0.52 % under mismatch (divider bench). The strings above and below the taps are one folded rhigh device each (17 and 11 bends), so the divider holds 19 rhigh devices where it had 47, and every time step of a whole-circuit run evaluates 28 fewer. The code-8 ratio moved from 0.39997 to 0.39996.
 
 OTA and compensation
-   A five-transistor OTA with a long NMOS pair (2u/16u, gm about 10 uS at 1.5 uA a side) drives vctrl. Compensation is an rhigh resistor of about 78 kOhm in series with 3.75 pF to vss. The loop works with vctrl high, 0.8 to 1.1 V at tt and fast_hot, because the VCO's rate falls as vctrl rises and light loads need low rates. The mirror load is wide and short (20u/2.5u, gm/Id about 20), so its saturation voltage is 0.12 to 0.15 V and the output branch stays saturated with 0.21 V across it at fast_hot and 0.1 mA. With the old 3u/4u load the gain collapsed there: vfb - vref at the 0.1 mA rate was 13.1, 11.5 and 21.4 mV at tt, slow_cold and fast_hot, and is now 9.0, 8.6 and 7.2 mV; at the 0.5 mA rate it is 0.1, -2.1 and -2.5 mV (loop_dc bench, schematic, runs build/ota5/base_loop_dc_CORNER and final_loop_dc_CORNER). What is left at 0.1 mA is mostly the 50 to 78 nA that the VCO's vctrl clamp draws at that point, which costs I/gm of 6 to 7 mV whatever the OTA's gain (design failures). The mirror pole fell from about 30 MHz to 13 MHz (ota_ac bench), still far above the loop's crossover near 0.7 MHz.
+   A five-transistor OTA drives vctrl into a 45 kOhm rppd resistor (41 to 49 kOhm over the corners) in series with a 6.0 pF cap_cmim to vss, one unit of the flying and output banks (comp bench, runs build/final6/comp-CORNER). The loop works with vctrl high, 0.8 to 1.1 V at tt and fast_hot, because the VCO's rate falls as vctrl rises and light loads need low rates. The mirror load is wide and short (20u/2.5u, gm/Id about 20), so its saturation voltage is 0.12 to 0.15 V and the output branch stays saturated with 0.21 V across it at fast_hot and 0.1 mA; with the old 3u/4u load the gain collapsed there (design failures, light-load offset of the loop).
+
+   The pair is 1u/4u. The old 2u/16u pair put half a picofarad of gate on the tail node against 2 gm, and that node, not the mirror, set the OTA's phase: the short-circuit gm lagged 7 degrees at 1 MHz, a single pole near 7 MHz (6.2 to 8.3 MHz over corners, from its phase at 2 MHz). The short pair brings that pole to 15 MHz or more, runs near weak inversion at the same 1.5 uA a side, so gm rises from 10.6 to 14 to 16 uS there, and takes an eighth of the old gate area off the tap (ota_ac bench, runs build/base/ota_ac2-CORNER and build/final/ota_ac-CORNER). The output still reaches down to 0.18 to 0.33 V (ota_dc bench, runs build/final/ota_dc-CORNER).
+
+   A PMOS on vdd with its gate on vctrl (2u/1u), mirrored four to one into the tail, raises gm where vctrl is low, that is where the VCO must run fast. The plant's gain falls about tenfold from 0.1 mA to 0.5 mA at slow_cold, where the pump has the least headroom, and that is where vctrl is lowest (0.56 V). gm there is 37 uS against 14.5 to 15.6 uS at the 0.1 mA points, which the boost barely reaches. The OTA then draws about 16, 6 and 11 uA at 0.5 mA at slow_cold, tt and fast_hot, against 2 to 3.5 uA before, 1 to 2 % of the output power, and up to 44 uA while vctrl sits low during start-up (ota_ac bench, ota_ua_at_*). It answers vctrl through the mirror's delay as well, so where it is on, the comp bench reads the vctrl node as low as -0.23 pF at 1 MHz, against 0.16 to 0.20 pF with the old OTA (runs build/final6/comp-CORNER and build/base/comp2-CORNER); the model takes that as zero, which leaves out a little lead. A 1 MOhm, 0.8 pF filter on its gate removed that, but with it the loop_dc bench lost its operating point at slow_cold, so it was left out. At balance both sides share the added current, so the boost only scales gm.
+
+   vfb - vref at the 0.1 mA rate is 7.4, 7.2 and 6.1 mV at tt, slow_cold and fast_hot, against 9.0, 8.6 and 7.2 mV with the old pair (loop_dc bench, schematic, runs build/final6/loop_dc-CORNER and build/base/loop_dc-CORNER); most of what is left is the VCO clamp's current over gm.
+
+Loop model
+   model/loop.py takes the loop apart into block figures, each from a bench run named in model/figures.toml: the divider's tap (comp bench), the OTA's gm and second pole against its output level (ota_ac) and its DC gain (ota_dc), the compensation parts and the capacitance on vctrl (comp), the VCO's rate against vctrl (vco bench: the sweep, the point 20 mV below the stop and the stop), the flying capacitor (loop_dc) and the pump's fast-switching resistance (switch_charge with its period set near the 0.5 mA cell rate: 81, 104 and 76 Ohm for the whole pump at tt, slow_cold and fast_hot, runs build/rfsl/tt, sc and fh, by hand with a copy of the deck in build/rfsl). At each corner and load it finds the clk rate that holds 2.0 V with Rout = 1/(8 f_cell C_F) + R_FSL, the vctrl and K_vco there, and adds half a packet interval of delay. Its crossover is the last frequency where |L| falls through 1, and its tail is the slowest closed-loop pole that carries 5 % of the error after a step of the target. tests/test_loop.py checks it against an integrator with a known crossover and a 45-degree delay case.
+
+   .. list-table:: Loop at each corner and load, model (crossover MHz, phase margin degrees, tail us)
+      :header-rows: 1
+
+      * - Load
+        - tt before
+        - tt now
+        - slow_cold before
+        - slow_cold now
+        - fast_hot before
+        - fast_hot now
+      * - 0.1 mA
+        - 1.76, 45.4, 0.34
+        - 1.70, 60.2, 0.25
+        - 0.90, 73.5, 0.32
+        - 0.65, 75.8, 0.30
+        - 0.98, 34.4, 0.35
+        - 1.29, 51.4, 0.23
+      * - 0.3 mA
+        - 1.27, 79.2, 0.43
+        - 1.29, 91.2, 0.36
+        - 0.58, 111.6, 0.78
+        - 0.67, 110.0, 0.56
+        - 0.45, 67.5, 0.43
+        - 0.62, 80.7, 0.34
+      * - 0.5 mA
+        - 0.84, 103.5, 0.56
+        - 1.16, 109.1, 0.47
+        - 0.19, 113.5, 1.18
+        - 0.54, 121.8, 0.64
+        - 0.60, 79.9, 0.26
+        - 1.15, 93.0, 0.33
+
+   "Before" is the landed circuit (model/figures_before.toml): rhigh 97 kOhm (this note had said 78; the comp bench reads 97, 142 and 58 kOhm at tt, slow_cold and fast_hot), 3.76 pF and the 2u/16u pair. The tight point is fast_hot at 0.1 mA: the pump is an integrator above its 0.15 MHz pole, the packets come every 84 ns, so half a packet costs 19 degrees at the 1.29 MHz crossover, and K_vco there is 316 MHz/V, the slope from the point 20 mV below the stop to the stop. The zero must sit near 0.6 MHz at that corner. An rhigh resistor of 45 kOhm at tt would fall to 27 kOhm when hot and put it at 0.9 MHz; rppd keeps it at 0.58 to 0.60 MHz over the corners. With the old OTA no resistor and capacitor met both ends (design failures, slow tail after the start-up). At slow_cold and 0.5 mA the pump and VCO are a flat gain of 0.95 up to 1.9 MHz, so the crossover there is the integrator's, gm over Cc, which the boost raises. The tail there is the closed-loop pole below the zero, Cc (Rz + 1 / (0.4 gm P0)), 0.64 us; with 50 degrees kept at fast_hot it does not reach 0.5 us (7.0 pF gave 54.8 degrees and 0.74 us, 5.5 pF with 50 kOhm 50.3 degrees and 0.61 us). The model's controller, gm and the vctrl node, was checked against an AC run of the OTA, the compensation and the running VCO at fast_hot 1.109 V, tt 0.9 V and slow_cold 0.56 V: from 0.5 to 1.5 MHz the model lags the run by 1 to 7 degrees, and its gain is 8 and 17 % high at fast_hot and tt, where the margin is tight, and 5 % low at slow_cold, where the crossover is, each on the safe side (hand runs, build/explore/ctl2_CORNER.sp).
+
+   How the result depends on K_vco, point by point: scaling every K_vco by 0.8 and 1.25 gives a worst margin of 53.1 and 47.9 degrees and a crossover at slow_cold and 0.5 mA of 0.37 and 0.86 MHz. The margin at fast_hot and 0.1 mA reaches 45 degrees at 1.43 times its 316 MHz/V (452 MHz/V) and at tt and 0.1 mA at 1.86 times 585 MHz/V; the crossover at slow_cold and 0.5 mA falls to 0.3 MHz at 0.69 times 423 MHz/V (292 MHz/V). The other points keep over 74 degrees from 0.5 to 3 times their K_vco. A new VCO needs its vco run in model/figures.toml and `python3 model/loop.py`.
 
 VCO
    A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 182 kOhm rppd degeneration resistor and a 32 um control PMOS in weak inversion, so the gain is 608 MHz/V at tt, 405 at slow_cold and 344 at fast_hot. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias, just above its threshold, offsets the control current at fast_hot only, so the stop stays under the clamp there while the rate still falls softly to the stop at tt and slow_cold. A Vgs/R reference caps the ceiling (424 MHz at tt, 292 MHz at slow_cold, 209 MHz at fast_hot), and a PMOS follower clamps vctrl 0.100, 0.055 and 0.104 V above the stop, so a light load parks the VCO without winding the OTA far past it. At the 0.5 mA rate vctrl sits at 0.82 V at tt and 0.61 V at slow_cold (loop_dc bench). The block has 80 transistors. The vco bench prints these figures at every corner (schematic, runs build/vco4/vco-tt3, vco-slow_cold3 and vco-fast_hot3, 5 to 7 CPU minutes each).
 
 Soft start
-   The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
+   The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. With the 1u/4u OTA pair of the loop rework the tap carries 0.41 pF instead of 0.55 pF, and the target reaches 1 % at 1.37, 1.49 and 1.46 us (soft_start bench, schematic, runs build/final6/soft_start-CORNER); the idle run has not been read with it. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
 
 Divider feedforward
-   The tap sees about 0.3 pF of OTA gate and selector junctions behind half a megohm, which delayed vfb by 140 ns at 1 MHz. A 0.2 pF cap_cmim from vout to vfb matches the resistive ratio, so the tap follows vout to a few MHz (11 ns of delay at 1 MHz, run build/lead/ff). It removes a pole near the loop's crossover and lets the loop see a start-up overshoot while it is still forming.
+   The tap sees about 0.3 pF of OTA gate and selector junctions behind half a megohm, which delayed vfb by 140 ns at 1 MHz. A 0.2 pF cap_cmim from vout to vfb matches the resistive ratio, so the tap follows vout to a few MHz (11 ns of delay at 1 MHz, run build/lead/ff). It removes a pole near the loop's crossover and lets the loop see a start-up overshoot while it is still forming. With the 1u/4u OTA pair the tap carries 0.41 pF, the feedforward capacitor's 0.19 pF included, against 0.55 pF with the old pair (comp bench at tt, runs build/final6/comp-tt and build/base/comp2-tt), so vfb/vout rises from 0.39 to 0.48 between 0.6 and 0.8 MHz, a small lead that the loop model takes in; the old pair had left a small lag (0.35).
 
 Phase generator
    The two 2-bit Johnson counters are a ring of four kit latches on one buffered clock (clk_b). The two latch types open on opposite clk edges, so each latch is the master of the next: rise0 and rise1 move on the rising clk edge and fall0 and fall1 on the falling one, and with the VCO's 50 % clk the eight plate edges sit half a clk period apart. Every latch, the done flop and the plate release hang on kit-cell outputs, so no clock pin sees a slow analog edge. After en rises, one flop (done) counts four rising clk edges with pre_on still high, and the plates start half a clk period after pre_on falls. When en falls, pre_on and go turn every command off at once and the plates drop three delay cells later, with en_late. Each slice has a three-cell delay for the bottom-plate non-overlap and the two gated output-switch commands. The block holds 428 transistors, against 684 in the first cut's two flop counters and five-flop precharge count.

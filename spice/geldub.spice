@@ -18,8 +18,8 @@ Xdivider vout vfb trim0 trim1 trim2 trim3 vdd vss fb_divider
 Xota vfb vref vctrl nbias vdd vss ota
 Xvco vctrl en clk nbias vdd vss vco
 Xsoft en vfb vdd vss soft_start
-XRcomp vctrl comp vss rhigh w=0.5u l=30u
-XCcomp comp vss cap_cmim w=50u l=50u
+XRcomp vctrl comp vss rppd w=0.5u l=21.5u b=3
+XCcomp comp vss cap_cmim w=63.2u l=63.2u
 Cvctrl vctrl vss 20f
 Cvfb vfb vss 10f
 Cclk clk vss 20f

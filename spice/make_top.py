@@ -15,8 +15,14 @@ OUTPUT_UNITS = 20  # 120 pF on vout
 
 RESERVOIR = "w=21.6u l=21.6u"  # 0.70 pF, over ten times the output switch gate and its shifter
 BOOST = "w=15.3u l=15.3u"  # 0.35 pF, about three times the charge switch gate
-COMPENSATION = "w=50u l=50u"  # 3.75 pF
-COMPENSATION_R = "w=0.5u l=30u"  # rhigh, 82 kohm typical
+# Loop compensation (model/loop.py, doc/design_note.rst, Loop)
+# The zero sits near 0.6 MHz, low enough for the phase margin at fast_hot and
+# 0.1 mA, where the half-packet delay is longest and the pump is already an
+# integrator; rppd holds it there, where rhigh would fall to 60 % when hot and
+# raise it to 0.9 MHz. The OTA's light-load gm (14 to 16 uS) sets the resistor that
+# crosses that point near 1.3 MHz, and with it the capacitor.
+COMPENSATION = UNIT  # cap_cmim, 6.0 pF, one unit of the flying and output banks
+COMPENSATION_R = "rppd w=0.5u l=21.5u b=3"  # 45 kohm, four legs
 
 
 def femto(farads):
@@ -67,7 +73,7 @@ def main():
         "Xota vfb vref vctrl nbias vdd vss ota",
         "Xvco vctrl en clk nbias vdd vss vco",
         "Xsoft en vfb vdd vss soft_start",
-        f"XRcomp vctrl comp vss rhigh {COMPENSATION_R}",
+        f"XRcomp vctrl comp vss {COMPENSATION_R}",
         f"XCcomp comp vss cap_cmim {COMPENSATION}",
         "Cvctrl vctrl vss 20f",
         "Cvfb vfb vss 10f",

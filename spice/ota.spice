@@ -3,10 +3,13 @@
 .subckt ota inp inn out nbias vdd vss
 
 * input pair, two fingers each for a common-centroid layout
-* Long L sets gm near 10 uS at 1.5 uA a side. The pair's Vgs of about 0.45 V
-* keeps the tail node near 0.3 V, so out can still pull down to 0.3 to 0.4 V.
-XM1 mirror inp tail vss sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u ps=3.36u
-XM2 out inn tail vss sg13_lv_nmos w=2u l=16u ng=2 ad=0.38p as=0.68p pd=0.76u ps=3.36u
+* 1u/4u where 2u/16u stood: the long pair's tail node (half a picofarad of gate
+* against 2 gm) made the OTA's gm lag 7 degrees at 1 MHz, a pole near 7 MHz;
+* this one puts it at 15 MHz or more, and its gate is an eighth of the old load
+* on the tap. Near weak inversion at 1.5 uA a side it gives gm of 14 to 16 uS,
+* which lowers the loop_dc offset, and out still pulls down to 0.18 to 0.33 V.
+XM1 mirror inp tail vss sg13_lv_nmos w=1u l=4u ng=2 ad=0.19p as=0.34p pd=0.76u ps=2.36u
+XM2 out inn tail vss sg13_lv_nmos w=1u l=4u ng=2 ad=0.19p as=0.34p pd=0.76u ps=2.36u
 
 * mirror load
 * Wide and near weak inversion (gm/Id about 20), so its Vsg is low and the
@@ -20,6 +23,20 @@ XM4 out mirror vdd vdd sg13_lv_pmos w=20u l=2.5u ng=8 ad=3.8p as=4.55p pd=23.04u
 * Its drain sits below its saturation voltage at tt, so it works partly in
 * triode and limits the tail to 2 to 3.5 uA over the corners.
 XM5 tail nbias vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* heavy-load boost of the tail
+* The plant's gain falls about tenfold from 0.1 to 0.5 mA at slow_cold, where
+* the pump has the least headroom and vctrl is lowest (0.56 V). XMB1, on vdd
+* with its gate on vctrl like the VCO's control PMOS, conducts where the VCO
+* must run fast, and XMB3 adds four times its current to the tail: gm is 37 uS
+* at slow_cold and 0.5 mA against about 15 uS at the 0.1 mA points. The OTA
+* then draws 16, 6 and 11 uA at 0.5 mA (slow_cold, tt, fast_hot), up to 44 uA
+* with vctrl low at start-up. At balance both sides share the added current,
+* so the boost only scales gm.
+XMB1 boost out vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; W/L of 2 sets where the boost starts
+XMB2 boost boost vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit of the boost mirror
+XMB3 tail boost vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.38p as=0.68p pd=4.76u ps=7.36u ; four units, sets how far gm rises
+Cw_boost boost vss 2f
 
 * wire loads
 Cw_tail tail vss 2f

@@ -60,5 +60,6 @@ A whole-circuit run takes one time step for about 840 devices. The decks cap the
 | spice/ | one block a file, hand-written subcircuits; `geldub.spice` and `phase_gen.spice` are typed out by the scripts beside them |
 | benches/ | ngspice decks, the shared fixture and `measure.py`, which reads the whole-circuit waveforms |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open list, and heavy.toml with the whole-circuit benches that CI leaves out |
-| tests/ | unit tests of the measurement code and of the MIM budget |
+| model/ | `loop.py`, the loop's crossover, phase margin and tail at three corners and three loads from block figures, and `figures.toml`, those figures with the runs that printed them (`figures_before.toml` for the loop before its rework) |
+| tests/ | unit tests of the measurement code, the MIM budget and the loop model |
 | doc/ | design note, design review, design failures |
