@@ -24,20 +24,6 @@ XM4 out mirror vdd vdd sg13_lv_pmos w=20u l=2.5u ng=8 ad=3.8p as=4.55p pd=23.04u
 * triode and limits the tail to 2 to 3.5 uA over the corners.
 XM5 tail nbias vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* heavy-load boost of the tail
-* The plant's gain falls about tenfold from 0.1 to 0.5 mA at slow_cold, where
-* the pump has the least headroom and vctrl is lowest (0.56 V). XMB1, on vdd
-* with its gate on vctrl like the VCO's control PMOS, conducts where the VCO
-* must run fast, and XMB3 adds four times its current to the tail: gm is 37 uS
-* at slow_cold and 0.5 mA against about 15 uS at the 0.1 mA points. The OTA
-* then draws 16, 6 and 11 uA at 0.5 mA (slow_cold, tt, fast_hot), up to 44 uA
-* with vctrl low at start-up. At balance both sides share the added current,
-* so the boost only scales gm.
-XMB1 boost out vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; W/L of 2 sets where the boost starts
-XMB2 boost boost vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit of the boost mirror
-XMB3 tail boost vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.38p as=0.68p pd=4.76u ps=7.36u ; four units, sets how far gm rises
-Cw_boost boost vss 2f
-
 * wire loads
 Cw_tail tail vss 2f
 Cw_mirror mirror vss 3f
