@@ -8,7 +8,7 @@ startup_slice: one switch cell and its plate driver starting into a quarter of t
 .param t_edge={t_en+2n}
 .param t_count={t_edge+3*t_clk}
 .param t_stop=2u
-.param boost_side=15.3u
+.param boost_side=12u
 .param r_share=700
 .csparam t_en={t_en} t_clk={t_clk} t_supply={t_supply} t_stop={t_stop}
 
@@ -134,21 +134,21 @@ let stress = vmax(stress, abs(v(xsw.stage2_a)-v(xsw.gp_a)))
 let stress = vmax(stress, abs(v(xsw.stage2_a)))
 let stress = vmax(stress, abs(v(gn_a)-v(vin)))
 let stress = vmax(stress, abs(v(gn_a)-v(top_a)))
-let stress = vmax(stress, abs(v(gn_b)-v(vin)))
-let stress = vmax(stress, abs(v(gn_b)-v(gn_a)))
+let stress = vmax(stress, abs(v(kick_a)-v(vin)))
+let stress = vmax(stress, abs(v(kick_a)-v(gn_a)))
 let stress = vmax(stress, abs(v(non_a)-v(xsw.kick_shift_a_n)))
 let stress = vmax(stress, abs(v(non_a)))
 let stress = vmax(stress, abs(v(xsw.non_a_n)-v(xsw.kick_shift_a)))
 let stress = vmax(stress, abs(v(xsw.non_a_n)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_a)-v(xsw.kick_shift_a_n)))
-let stress = vmax(stress, abs(v(xsw.kick_shift_a)-v(vout)))
+let stress = vmax(stress, abs(v(xsw.kick_shift_a)-v(top_b)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_a_n)-v(xsw.kick_shift_a)))
-let stress = vmax(stress, abs(v(xsw.kick_shift_a_n)-v(vout)))
+let stress = vmax(stress, abs(v(xsw.kick_shift_a_n)-v(top_b)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_a)-v(xsw.kick_stage_a)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_a)))
 let stress = vmax(stress, abs(v(xsw.kick_stage_a)-v(kick_a)))
-let stress = vmax(stress, abs(v(xsw.kick_stage_a)-v(vout)))
-let stress = vmax(stress, abs(v(xsw.kick_stage_a)))
+let stress = vmax(stress, abs(v(xsw.kick_stage_a)-v(top_b)))
+let stress = vmax(stress, abs(v(xsw.non_a_n)-v(kick_a)))
 let stress = vmax(stress, abs(v(xsw.gp_b)-v(vout)))
 let stress = vmax(stress, abs(v(xsw.gp_b)-v(top_b)))
 let stress = vmax(stress, abs(v(xsw.stage1_b)-v(well_b)))
@@ -169,21 +169,23 @@ let stress = vmax(stress, abs(v(xsw.stage1_b)-v(xsw.stage2_b)))
 let stress = vmax(stress, abs(v(xsw.stage1_b)))
 let stress = vmax(stress, abs(v(xsw.stage2_b)-v(xsw.gp_b)))
 let stress = vmax(stress, abs(v(xsw.stage2_b)))
+let stress = vmax(stress, abs(v(gn_b)-v(vin)))
 let stress = vmax(stress, abs(v(gn_b)-v(top_b)))
-let stress = vmax(stress, abs(v(gn_a)-v(gn_b)))
+let stress = vmax(stress, abs(v(kick_b)-v(vin)))
+let stress = vmax(stress, abs(v(kick_b)-v(gn_b)))
 let stress = vmax(stress, abs(v(non_b)-v(xsw.kick_shift_b_n)))
 let stress = vmax(stress, abs(v(non_b)))
 let stress = vmax(stress, abs(v(xsw.non_b_n)-v(xsw.kick_shift_b)))
 let stress = vmax(stress, abs(v(xsw.non_b_n)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_b)-v(xsw.kick_shift_b_n)))
-let stress = vmax(stress, abs(v(xsw.kick_shift_b)-v(vout)))
+let stress = vmax(stress, abs(v(xsw.kick_shift_b)-v(top_a)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_b_n)-v(xsw.kick_shift_b)))
-let stress = vmax(stress, abs(v(xsw.kick_shift_b_n)-v(vout)))
+let stress = vmax(stress, abs(v(xsw.kick_shift_b_n)-v(top_a)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_b)-v(xsw.kick_stage_b)))
 let stress = vmax(stress, abs(v(xsw.kick_shift_b)))
 let stress = vmax(stress, abs(v(xsw.kick_stage_b)-v(kick_b)))
-let stress = vmax(stress, abs(v(xsw.kick_stage_b)-v(vout)))
-let stress = vmax(stress, abs(v(xsw.kick_stage_b)))
+let stress = vmax(stress, abs(v(xsw.kick_stage_b)-v(top_a)))
+let stress = vmax(stress, abs(v(xsw.non_b_n)-v(kick_b)))
 meas tran stress_max max stress from=$&t_supply to=$&t_end
 
 let vout_end_v = vout_end

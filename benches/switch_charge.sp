@@ -4,7 +4,7 @@ switch_charge: one switch cell and its plate driver against a held 2.0 V output
 
 .param period=20n
 .param reservoir_side=21.6u
-.param boost_side=15.3u
+.param boost_side=12u
 
 * supplies
 vsupply supply 0 {vdd}
@@ -75,7 +75,7 @@ xfb2 top_b plate_b cap_cmim w=63.2u l=63.2u
 c_plate_a plate_a 0 64f
 c_plate_b plate_b 0 64f
 
-* well reservoirs (0.70 pF) and boost capacitors (0.35 pF)
+* well reservoirs (0.70 pF) and boost capacitors (0.22 pF)
 xra well_a 0 cap_cmim w={reservoir_side} l={reservoir_side}
 xrb well_b 0 cap_cmim w={reservoir_side} l={reservoir_side}
 xba gn_a kick_a cap_cmim w={boost_side} l={boost_side}
@@ -131,19 +131,21 @@ meas tran droop_b_end find droop_b when v(in_b)=$&vhalf fall=last
 meas tran below_a_end find below_a when v(in_a)=$&vhalf fall=last
 meas tran below_b_end find below_b when v(in_b)=$&vhalf fall=last
 
-* hv gate stress
+* hv gate stress, every gate against its drain and source
 let stress = 0*v(vin)
-let stress = vmax(stress, abs(v(x1.gp_a)-v(top_a)))
 let stress = vmax(stress, abs(v(x1.gp_a)-v(out_a)))
-let stress = vmax(stress, abs(v(x1.gp_a)-v(well_a)))
-let stress = vmax(stress, abs(v(x1.stage1_a)-v(top_a)))
+let stress = vmax(stress, abs(v(x1.gp_a)-v(top_a)))
 let stress = vmax(stress, abs(v(x1.stage1_a)-v(well_a)))
+let stress = vmax(stress, abs(v(x1.stage1_a)-v(top_a)))
 let stress = vmax(stress, abs(v(x1.stage2_a)-v(well_a)))
 let stress = vmax(stress, abs(v(x1.stage2_a)-v(vout)))
 let stress = vmax(stress, abs(v(pon_a)-v(x1.shift_a)))
+let stress = vmax(stress, abs(v(pon_a)))
 let stress = vmax(stress, abs(v(x1.pon_a_n)-v(x1.shift_a_n)))
-let stress = vmax(stress, abs(v(x1.shift_a_n)-v(well_a)))
+let stress = vmax(stress, abs(v(x1.pon_a_n)))
 let stress = vmax(stress, abs(v(x1.shift_a_n)-v(x1.shift_a)))
+let stress = vmax(stress, abs(v(x1.shift_a_n)-v(well_a)))
+let stress = vmax(stress, abs(v(x1.shift_a)-v(x1.shift_a_n)))
 let stress = vmax(stress, abs(v(x1.shift_a)-v(well_a)))
 let stress = vmax(stress, abs(v(x1.shift_a_n)-v(x1.stage1_a)))
 let stress = vmax(stress, abs(v(x1.shift_a_n)))
@@ -151,30 +153,36 @@ let stress = vmax(stress, abs(v(x1.stage1_a)-v(x1.stage2_a)))
 let stress = vmax(stress, abs(v(x1.stage1_a)))
 let stress = vmax(stress, abs(v(x1.stage2_a)-v(x1.gp_a)))
 let stress = vmax(stress, abs(v(x1.stage2_a)))
-let stress = vmax(stress, abs(v(gn_a)-v(top_a)))
 let stress = vmax(stress, abs(v(gn_a)-v(vin)))
-let stress = vmax(stress, abs(v(gn_b)-v(gn_a)))
+let stress = vmax(stress, abs(v(gn_a)-v(top_a)))
+let stress = vmax(stress, abs(v(kick_a)-v(vin)))
+let stress = vmax(stress, abs(v(kick_a)-v(gn_a)))
 let stress = vmax(stress, abs(v(non_a)-v(x1.kick_shift_a_n)))
+let stress = vmax(stress, abs(v(non_a)))
 let stress = vmax(stress, abs(v(x1.non_a_n)-v(x1.kick_shift_a)))
+let stress = vmax(stress, abs(v(x1.non_a_n)))
 let stress = vmax(stress, abs(v(x1.kick_shift_a)-v(x1.kick_shift_a_n)))
-let stress = vmax(stress, abs(v(x1.kick_shift_a)-v(vout)))
-let stress = vmax(stress, abs(v(x1.kick_shift_a_n)-v(vout)))
+let stress = vmax(stress, abs(v(x1.kick_shift_a)-v(top_b)))
+let stress = vmax(stress, abs(v(x1.kick_shift_a_n)-v(x1.kick_shift_a)))
+let stress = vmax(stress, abs(v(x1.kick_shift_a_n)-v(top_b)))
 let stress = vmax(stress, abs(v(x1.kick_shift_a)-v(x1.kick_stage_a)))
 let stress = vmax(stress, abs(v(x1.kick_shift_a)))
 let stress = vmax(stress, abs(v(x1.kick_stage_a)-v(kick_a)))
-let stress = vmax(stress, abs(v(x1.kick_stage_a)-v(vout)))
-let stress = vmax(stress, abs(v(x1.kick_stage_a)))
-let stress = vmax(stress, abs(v(x1.gp_b)-v(top_b)))
+let stress = vmax(stress, abs(v(x1.kick_stage_a)-v(top_b)))
+let stress = vmax(stress, abs(v(x1.non_a_n)-v(kick_a)))
 let stress = vmax(stress, abs(v(x1.gp_b)-v(out_b)))
-let stress = vmax(stress, abs(v(x1.gp_b)-v(well_b)))
-let stress = vmax(stress, abs(v(x1.stage1_b)-v(top_b)))
+let stress = vmax(stress, abs(v(x1.gp_b)-v(top_b)))
 let stress = vmax(stress, abs(v(x1.stage1_b)-v(well_b)))
+let stress = vmax(stress, abs(v(x1.stage1_b)-v(top_b)))
 let stress = vmax(stress, abs(v(x1.stage2_b)-v(well_b)))
 let stress = vmax(stress, abs(v(x1.stage2_b)-v(vout)))
 let stress = vmax(stress, abs(v(pon_b)-v(x1.shift_b)))
+let stress = vmax(stress, abs(v(pon_b)))
 let stress = vmax(stress, abs(v(x1.pon_b_n)-v(x1.shift_b_n)))
-let stress = vmax(stress, abs(v(x1.shift_b_n)-v(well_b)))
+let stress = vmax(stress, abs(v(x1.pon_b_n)))
 let stress = vmax(stress, abs(v(x1.shift_b_n)-v(x1.shift_b)))
+let stress = vmax(stress, abs(v(x1.shift_b_n)-v(well_b)))
+let stress = vmax(stress, abs(v(x1.shift_b)-v(x1.shift_b_n)))
 let stress = vmax(stress, abs(v(x1.shift_b)-v(well_b)))
 let stress = vmax(stress, abs(v(x1.shift_b_n)-v(x1.stage1_b)))
 let stress = vmax(stress, abs(v(x1.shift_b_n)))
@@ -182,18 +190,23 @@ let stress = vmax(stress, abs(v(x1.stage1_b)-v(x1.stage2_b)))
 let stress = vmax(stress, abs(v(x1.stage1_b)))
 let stress = vmax(stress, abs(v(x1.stage2_b)-v(x1.gp_b)))
 let stress = vmax(stress, abs(v(x1.stage2_b)))
-let stress = vmax(stress, abs(v(gn_b)-v(top_b)))
 let stress = vmax(stress, abs(v(gn_b)-v(vin)))
+let stress = vmax(stress, abs(v(gn_b)-v(top_b)))
+let stress = vmax(stress, abs(v(kick_b)-v(vin)))
+let stress = vmax(stress, abs(v(kick_b)-v(gn_b)))
 let stress = vmax(stress, abs(v(non_b)-v(x1.kick_shift_b_n)))
+let stress = vmax(stress, abs(v(non_b)))
 let stress = vmax(stress, abs(v(x1.non_b_n)-v(x1.kick_shift_b)))
+let stress = vmax(stress, abs(v(x1.non_b_n)))
 let stress = vmax(stress, abs(v(x1.kick_shift_b)-v(x1.kick_shift_b_n)))
-let stress = vmax(stress, abs(v(x1.kick_shift_b)-v(vout)))
-let stress = vmax(stress, abs(v(x1.kick_shift_b_n)-v(vout)))
+let stress = vmax(stress, abs(v(x1.kick_shift_b)-v(top_a)))
+let stress = vmax(stress, abs(v(x1.kick_shift_b_n)-v(x1.kick_shift_b)))
+let stress = vmax(stress, abs(v(x1.kick_shift_b_n)-v(top_a)))
 let stress = vmax(stress, abs(v(x1.kick_shift_b)-v(x1.kick_stage_b)))
 let stress = vmax(stress, abs(v(x1.kick_shift_b)))
 let stress = vmax(stress, abs(v(x1.kick_stage_b)-v(kick_b)))
-let stress = vmax(stress, abs(v(x1.kick_stage_b)-v(vout)))
-let stress = vmax(stress, abs(v(x1.kick_stage_b)))
+let stress = vmax(stress, abs(v(x1.kick_stage_b)-v(top_a)))
+let stress = vmax(stress, abs(v(x1.non_b_n)-v(kick_b)))
 meas tran stress_max max stress from=$&t_start to=$&t_end
 
 if i_cell > 0 and q_a_fwd > 0 and q_b_fwd > 0 and top_a_end > 0 and top_b_end > 0 and below_a_end > -10 and below_b_end > -10 and droop_a_end > -10 and droop_b_end > -10

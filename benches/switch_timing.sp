@@ -4,21 +4,24 @@ switch_timing: edge margins of the output and charge switches against their bott
 .include ../spice/switch_cell.spice
 
 * Cell 0 is complete with its capacitors; the other three cells sense their own
-* drive signals as plates. The clock runs at 200 MHz, the VCO ceiling, where the
-* margins are smallest.
+* drive signals as plates. The clock runs at 160 MHz, the top of the VCO's
+* ceiling, where the margins are smallest. The run is made twice, with vout held
+* at 2.0 V and with vout held at vin as at start-up, where the kick and the
+* output-switch shifters have the least swing.
 
 * supplies
 Vsupply supply 0 {vdd}
 Rvin supply vin 1
 Rvdd supply vdd 1
 
-* held output, 2.0 V behind 10 ohm with 120 pF
-Vhold hold 0 2.0
+* held output, behind 10 ohm with 120 pF
+.param vout_held=2.0
+Vhold hold 0 {vout_held}
 Rhold hold vout 10
 Cout vout 0 120p
 
 * clock and enable
-Vclock clock_source 0 pulse(0 {vdd} 1n 150p 150p 2.35n 5n)
+Vclock clock_source 0 pulse(0 {vdd} 1n 150p 150p 2.975n 6.25n)
 Rclock clock_source clock_r 1k
 Xclock clk clock_r vdd 0 sg13g2_inv_2
 Ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
@@ -56,24 +59,36 @@ Cplate_a plate_a0 0 64f
 Cplate_b plate_b0 0 64f
 XCwa well_a 0 cap_cmim w=21.6u l=21.6u
 XCwb well_b 0 cap_cmim w=21.6u l=21.6u
-XCba gn_a kick_a cap_cmim w=15.3u l=15.3u
-XCbb gn_b kick_b cap_cmim w=15.3u l=15.3u
+XCba gn_a kick_a cap_cmim w=12u l=12u
+XCbb gn_b kick_b cap_cmim w=12u l=12u
 
-.ic v(vout)=2.0 v(top_a)={vdd} v(top_b)={vdd} v(well_a)=2.0 v(well_b)=2.0 v(gn_a)={vdd} v(gn_b)={vdd}
+.ic v(vout)={vout_held} v(top_a)={vdd} v(top_b)={vdd} v(well_a)={vout_held} v(well_b)={vout_held} v(gn_a)={vdd} v(gn_b)={vdd}
+
+.csparam vdd_level={vdd}
 
 .control
 set num_threads=1
-save v(plate_a0) v(plate_b0) v(xsw.gp_a) v(xsw.gp_b) v(gn_a) v(gn_b) v(vin)
+save v(plate_a0) v(plate_b0) v(xsw.gp_a) v(xsw.gp_b) v(gn_a) v(gn_b) v(vin) v(vout)
+* first pass with vout at 2.0 V, second with vout at vin
+set missing = 0
+foreach held 2 1
+if $held = 1
+  alterparam vout_held=$&vdd_level
+  reset
+end
 tran 0.1n 300n 0 0.2n uic
 
 * An output switch is off once its gate is within 0.5 V of vout; a charge switch
 * is on once its gate is 0.5 V above vin. Each edge of a switch is paired with
 * the plate edge that lies within half a cell period of it, so a switch that
-* moves after its plate gives a negative margin.
+* moves after its plate gives a negative margin. A plate edge is found at half
+* of vin first and then traced back to 10 or 90 %, because with vout at vin the
+* switch currents bounce the plates by more than 10 % of vin.
 let vin_mean = mean(v(vin))
 let plate_high = 0.9*vin_mean
 let plate_low = 0.1*vin_mean
-let gate_off = 1.5
+let plate_mid = 0.5*vin_mean
+let gate_off = mean(v(vout)) - 0.5
 let charge_on = vin_mean + 0.5
 let worst_output_off = 1e3
 let worst_output_on = 1e3
@@ -82,14 +97,16 @@ let worst_charge_on = 1e3
 
 * Every time starts at -1 and is checked, because a failed meas keeps the value
 * of the one before.
-set missing = 0
 foreach side a b
   let t_gate_off = -1
   let t_plate_fall = -1
+  let t_plate_mid = -1
   meas tran t_gate_off when v(xsw.gp_$side)=gate_off rise=2 td=150n
   let window = t_gate_off - 10n
+  meas tran t_plate_mid when v(plate_{$side}0)=plate_mid fall=1 td=$&window
+  let window = t_plate_mid - 1.5n
   meas tran t_plate_fall when v(plate_{$side}0)=plate_high fall=1 td=$&window
-  if t_gate_off < 0 | t_plate_fall < 0
+  if t_gate_off < 0 | t_plate_mid < 0 | t_plate_fall < 0
     echo "error: output switch $side turn-off or its plate fall not measured"
     set missing = 1
   end
@@ -100,10 +117,12 @@ foreach side a b
 
   let t_gate_on = -1
   let t_plate_rise = -1
+  let t_plate_mid = -1
   meas tran t_gate_on when v(xsw.gp_$side)=gate_off fall=2 td=150n
   let window = t_gate_on - 10n
-  meas tran t_plate_rise when v(plate_{$side}0)=plate_high rise=1 td=$&window
-  if t_gate_on < 0 | t_plate_rise < 0
+  meas tran t_plate_mid when v(plate_{$side}0)=plate_mid rise=1 td=$&window
+  meas tran t_plate_rise when v(plate_{$side}0)=plate_high rise=1 td=$&t_plate_mid
+  if t_gate_on < 0 | t_plate_mid < 0 | t_plate_rise < 0
     echo "error: output switch $side turn-on or its plate rise not measured"
     set missing = 1
   end
@@ -114,10 +133,13 @@ foreach side a b
 
   let t_charge_off = -1
   let t_plate_up = -1
+  let t_plate_mid = -1
   meas tran t_charge_off when v(gn_$side)=charge_on fall=2 td=150n
   let window = t_charge_off - 10n
+  meas tran t_plate_mid when v(plate_{$side}0)=plate_mid rise=1 td=$&window
+  let window = t_plate_mid - 1.5n
   meas tran t_plate_up when v(plate_{$side}0)=plate_low rise=1 td=$&window
-  if t_charge_off < 0 | t_plate_up < 0
+  if t_charge_off < 0 | t_plate_mid < 0 | t_plate_up < 0
     echo "error: charge switch $side turn-off or its plate rise not measured"
     set missing = 1
   end
@@ -128,10 +150,12 @@ foreach side a b
 
   let t_charge_on = -1
   let t_plate_down = -1
+  let t_plate_mid = -1
   meas tran t_charge_on when v(gn_$side)=charge_on rise=2 td=150n
   let window = t_charge_on - 10n
-  meas tran t_plate_down when v(plate_{$side}0)=plate_low fall=1 td=$&window
-  if t_charge_on < 0 | t_plate_down < 0
+  meas tran t_plate_mid when v(plate_{$side}0)=plate_mid fall=1 td=$&window
+  meas tran t_plate_down when v(plate_{$side}0)=plate_low fall=1 td=$&t_plate_mid
+  if t_charge_on < 0 | t_plate_mid < 0 | t_plate_down < 0
     echo "error: charge switch $side turn-on or its plate fall not measured"
     set missing = 1
   end
@@ -143,16 +167,24 @@ end
 
 * A margin under zero fails its row, and a missing edge prints no margin at all.
 if $missing = 0
-  echo "margin_output_off_ns = $&worst_output_off"
-  echo "margin_output_on_ns = $&worst_output_on"
-  echo "margin_charge_off_ns = $&worst_charge_off"
-  echo "margin_charge_on_ns = $&worst_charge_on"
+  if $held = 2
+    echo "margin_output_off_ns = $&worst_output_off"
+    echo "margin_output_on_ns = $&worst_output_on"
+    echo "margin_charge_off_ns = $&worst_charge_off"
+    echo "margin_charge_on_ns = $&worst_charge_on"
+  else
+    echo "margin_output_off_start_ns = $&worst_output_off"
+    echo "margin_output_on_start_ns = $&worst_output_on"
+    echo "margin_charge_off_start_ns = $&worst_charge_off"
+    echo "margin_charge_on_start_ns = $&worst_charge_on"
+  end
   if worst_output_off < 0 | worst_output_on < 0 | worst_charge_off < 0 | worst_charge_on < 0
     echo "error: a switch moves outside its plate window"
     echo "switch_timing bench: FAILED"
   end
 else
   echo "switch_timing bench: FAILED"
+end
 end
 .endc
 .end

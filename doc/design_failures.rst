@@ -15,6 +15,23 @@ Level shifters too slow
 Gate charge counted as reverse current
    Refilling the well through the output port showed up in the switch current probes as returned charge. The refill now comes from the vout supply port, so the probes see only the switch.
 
+Boost nodes floated while en was low
+   While en is low both kicks are low, so the two gates of the cross-coupled NMOS clamps were equal, the clamps were off and both boost nodes floated. In the startup_slice bench (one cell at 40 MHz into 0.125 mA from power-up) gn sat at 0.015 V and the top plates at 0.04 to 0.12 V when en rose. The first kicks came from a vout of 1.04 V through a shifter that barely switches at -40 C and lifted gn to only about 1.1 V, so the top plates charged a little more each packet and the output sat near 1.04 V for about 300 ns before the boost built up (1.9 V reached 332 ns after en at slow_cold and 397 ns at 125 C, runs build/slice_old_sc). With less margin the old cell collapsed: with vout at 0.95 V at en the output fell to 0.003 V (run build/slice_old_sc_low, r_share 1500 ohm), and so it did with the clock at the old 74 MHz a cell (run build/slice_old_sc_74, t_clk 3.38 ns). This is the start-up into a constant 0.5 mA at slow_cold below.
+
+   Each boost node now has a weak PMOS hold to vin gated by its own kick, and each kick driver runs from the other side's top plate, which is high while its side charges. The first kick then swings about 2 V whatever vout is, and gn reaches 2.9 V on the first packet. The slice reaches 1.9 V 138 ns after en at slow_cold and 184 ns at 125 C (runs build/slice_new_sc), starts from 0.95 V at en in 145 and 184 ns (run build/slice_new_sc_low), and starts at 74 MHz a cell at slow_cold, in 135 ns (run build/slice_new_sc_74). At 74 MHz and 125 C it ends at 1.925 V, because slow hot devices give less current above about 45 MHz a cell, not because of the start-up.
+
+Hold alone left the first kicks short
+   A hold to vin with the kick still on vout started the slice at 40 MHz a cell from 1.04 and from 0.94 V, but the first kicks swung only 0.6 to 1.2 V, and at 74 MHz a cell at slow_cold the output collapsed to 0.05 V (schematic, scratch runs build/alt/s_h_sc, s_h_sc94 and f_h_sc). The kick now comes from the other top plate.
+
+Boost ratio and switch width
+   Kicked from the top plate, the old 0.35 pF boost capacitor lifts gn by 0.9 of a kick of up to 2 vin, and the cell lost 0.7 % of efficiency at 16 MHz at fast_hot (scratch run build/alt/c_v1_fh). A 0.15 pF capacitor with the 12 um switch gave 0.139 mA at ss, 1.14 V, 125 C and 40 MHz against a held 2.0 V, less than the old cell's 0.140 mA, and the slice's output was only 2 mV over 2.0 V at 1.2 us (switch_charge bench at a 25 ns period, scratch runs build/alt/h_v3, h_old and s_v3_sh). A 16 um switch with a 0.22 pF capacitor gives 0.148 mA there, and 20 um 0.151 mA for 0.2 % less efficiency at 16 MHz (runs build/alt/h_w16b12 and h_w20b12). The cell uses 16 um and 0.22 pF.
+
+Kick stages over 2.75 V on the top plate
+   With the kick driver on the other top plate, its latch nodes undershoot by about 0.25 V when the latch flips, while that plate sits at 2.6 V at fast_hot, and the gates of the latch pull-ups, the stage and the kick PMOS saw 2.78 to 2.84 V (switch_charge bench at fast_hot, scratch runs build/alt/d_v3_fh and c_new_fh). Those devices are now 0.6 um long. The longer devices make the undershoot a little larger (2.84 to 2.87 V), and two more devices that pull the kick down from the stage as before save 0.16 % of efficiency at slow_cold, which is not worth them (run build/alt/c_newk_sc).
+
+Output-switch shifter over 2.75 V with the output unregulated
+   In the startup_slice bench at fast_hot the output runs open loop to 2.45 V, the wells sit near 2.6 V, and the latch pull-ups of the output-switch gate shifter saw 2.81 V, with the old cell as well (2.82 V, run build/slice_old_fh). Their length is now 0.6 um, as is that of the kick latch's second pull-up. The longer pull-ups of both latches cost about 2 % of cell current at ss, 1.14 V, 125 C and 40 MHz (0.144 against 0.147 mA, scratch runs build/alt/h_cur and h_l4) and saves 0.2 % of efficiency at 16 MHz.
+
 Precharge held vout at vin after en rose
    The precharge well floated once the switch turned off, the 0.4 pF pass gate drained it, and the half-on switch clamped vout to vin. A weak device ties the well to vout while the switch is off. The precharge bench checks this turn-off (the old netlist leaked about 148 uA there).
 
@@ -82,7 +99,7 @@ Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
 
 Start-up into a constant 0.5 mA at slow_cold
-   Started with the 0.5 mA sink of the load bench already drawing, the doubler does not start at slow_cold (schematic, load run at slow_cold with chgtol 1e-14, run build/s25/s26-Ksc). While en is low the precharge holds the output at 1.04 V against the sink. When the pump starts at 0.75 us the output falls instead of rising: to 0.53 V at 1.0 us and under 0 V at 1.15 us, and it ends at -1.45 V with vctrl at 0 V and the VCO at its ceiling (74 plate edges in 0.5 us, against 14 at tt). The top plates stay near 0.5 V instead of vin. The charge switch's boosted gate never reaches its working levels: in the first cycles gn_a0 swings between 0.03 and 0.36 V while its plate is high and reaches only 1.22 V, 0.08 V above vin, while its top plate charges, so the top plate rises from -0.1 to only 0.33 V in 43 ns. The boost node sits at 0.98 V, under vin, when the pump starts, and only the cross-coupled clamp devices lift its low level towards vin, each while the other side's boost is high. Their kick comes from vout, about 1.0 V here, and at -40 C it barely clears the thick-oxide NMOS threshold, so the boost does not build up, the pump delivers less than the sink takes, and the output and the kick fall together. With a resistive load the ramp run starts at slow_cold (4 kOhm, 1.96 V crossed at 12.6 us in the CI run on commit 059e709), and with the old VCO the same load run reached 1.9895 V at 4.5 us (CI run on commit 9a1cb2f); what tipped it since has not been found. With the VCO at its ceiling the run costs about three times as much as at tt; the load run at slow_cold that its CI budget ended on commit 059e709 progressed as slowly, but whether it had collapsed was not read. A likely fix is to hold each boost node at vin while en is low, so that the first kick lifts it to about vin plus the kick; it is not built yet.
+   Started with the 0.5 mA sink of the load bench already drawing, the doubler does not start at slow_cold (schematic, load run at slow_cold with chgtol 1e-14, run build/s25/s26-Ksc). While en is low the precharge holds the output at 1.04 V against the sink. When the pump starts at 0.75 us the output falls instead of rising: to 0.53 V at 1.0 us and under 0 V at 1.15 us, and it ends at -1.45 V with vctrl at 0 V and the VCO at its ceiling (74 plate edges in 0.5 us, against 14 at tt). The top plates stay near 0.5 V instead of vin. The charge switch's boosted gate never reaches its working levels: in the first cycles gn_a0 swings between 0.03 and 0.36 V while its plate is high and reaches only 1.22 V, 0.08 V above vin, while its top plate charges, so the top plate rises from -0.1 to only 0.33 V in 43 ns. The boost node sits at 0.98 V, under vin, when the pump starts, and only the cross-coupled clamp devices lift its low level towards vin, each while the other side's boost is high. Their kick comes from vout, about 1.0 V here, and at -40 C it barely clears the thick-oxide NMOS threshold, so the boost does not build up, the pump delivers less than the sink takes, and the output and the kick fall together. With a resistive load the ramp run starts at slow_cold (4 kOhm, 1.96 V crossed at 12.6 us in the CI run on commit 059e709), and with the old VCO the same load run reached 1.9895 V at 4.5 us (CI run on commit 9a1cb2f); what tipped it since has not been found. With the VCO at its ceiling the run costs about three times as much as at tt; the load run at slow_cold that its CI budget ended on commit 059e709 progressed as slowly, but whether it had collapsed was not read. The cause was the floating boost nodes and the vout-fed kick, and both are fixed in the switch cell (switch cell, boost nodes floated while en was low). The load run at slow_cold has not been repeated with the fix.
 
 VCO short of the 0.5 mA rate at slow_cold
    At slow_cold the divided VCO gave 159 MHz at vctrl = 0.35 V, the lowest output of the OTA, because the reference's degeneration left the slow corner on its gain slope (vco bench). The repaired VCO gives 186 MHz there, and the 0.5 mA rate at slow_cold (83 MHz) needs vctrl = 0.61 V (loop_dc bench).
@@ -109,6 +126,12 @@ Benches
 
 switch_timing bench measured nothing
    ngspice does not evaluate an expression after td= in a meas, so every paired plate edge failed to measure. The window start is now computed with let first.
+
+switch_timing paired a plate bounce with a switch edge
+   With vout held at vin, the switch currents bounce the bottom plates by more than 10 % of vin, and the bench took the bounce of the plate at an output switch's turn-on for the plate edge of the next turn-off, which read -8.0 ns on the output switch and -9.9 ns on the charge switch at slow_cold (scratch run build/alt/t_new_sc). A plate edge is now found at half of vin first and traced back to 10 or 90 %, which gives 0.60 and 0.86 ns there, and the held 2.0 V case reads as before.
+
+switch_timing stopped at its first step with vout at vin
+   The second pass at tt started from the first pass's initial conditions, with vout and the wells at 2.0 V against a source at vin behind 10 ohm, and stopped with "timestep too small" at 69 fs (run build/timing_first_tt). The initial vout and well voltages now follow the held level.
 
 Step overshoot counted the level before the step
    The step measurement took the overshoot over every cell period after the step, so a 0.1 mA output sitting above the 0.5 mA one counted as overshoot before the loop had reacted. The overshoot is now taken from the post-step minimum on, and a unit test with a higher level before the step holds it.

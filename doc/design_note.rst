@@ -9,7 +9,59 @@ Power stage
 Each cell has two 12 pF flying capacitors (two 6 pF cap_cmim units each, 63.2 um square, under the 5625 um2 of MIM.g). While a bottom plate is low, its top plate charges to vin through an sg13_hv NMOS. While the plate is high, the top plate sits near 2 vin and an sg13_hv PMOS passes its charge to vout. The output capacitor is twenty 6 pF units (120 pF).
 
 Charge switch and gate boost
-   The charge NMOS has its bulk at vss, so at slow_cold its threshold with 1.14 V of source-bulk bias is too high for a gate taken from the other top plate. Its gate (gn) rests at vin through a small cross-coupled clamp and is kicked by a vout-level swing through a 0.35 pF boost capacitor, to about vin + vout, while its plate charges. The switch is 12 um wide (190 ohm at slow_cold), and the top plate ends its charge phase 12 mV under vin at slow_cold and 50 MHz (switch_charge bench, charge_switch_settling row).
+   The charge NMOS has its bulk at vss, so at slow_cold its threshold with 1.14 V of source-bulk bias is too high for a gate taken from the other top plate. Its gate (gn) is kicked through a 0.22 pF boost capacitor while its plate charges and rises by about 0.85 of the kick. The kick driver of side A runs from top_b, which sits near 2 vin while side A charges, and side B's driver runs from top_a. gn therefore reaches about vin + 1.7 vin in steady state, and the kick has its full swing from the first packet after start-up, whatever vout is at that time. The switch is 16 um wide, and the top plate ends its charge phase 7 mV under vin at slow_cold and 50 MHz (switch_charge bench, charge_switch_settling row).
+
+   While its kick is low, gn is held at vin by a weak hv PMOS (0.3/2 um, bulk on gn) whose gate is the kick itself. A side that is not kicked is therefore always held, which includes en low and the precharge count, when both kicks are low and nothing else would set the boost nodes. While the kick is high the hold sees gn minus the kick, 0.3 to 0.7 V, and draws a little from gn at fast_hot, which only lowers gn towards the kick plus a threshold. The kick's pull-down is driven from vdd, so the kick is held low while the top plates are still near ground at power-up. Only the pull-up stages of the kick driver (its latch, stage and output PMOS) sit on the other top plate. With the other plate at 2.6 V at fast_hot, their gates see up to 2.86 V when the latch nodes undershoot, so they are 0.6 um long.
+
+   Taking the kick from the top plate instead of vout costs a little efficiency, because the kick now swings to 2 vin and the switch is wider. On the switch_charge bench (one cell against a held 2.0 V output, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow_cold, kick from vout
+        - slow_cold
+        - tt, kick from vout
+        - tt
+        - fast_hot, kick from vout
+        - fast_hot
+      * - cell efficiency at 16 MHz
+        - 71.7 %
+        - 71.3 %
+        - 73.5 %
+        - 73.1 %
+        - 70.4 %
+        - 70.0 %
+      * - drive drawn from vout at 16 MHz
+        - 20.7 uW
+        - 11.4 uW
+        - 20.7 uW
+        - 11.6 uW
+        - 19.9 uW
+        - 10.5 uW
+      * - cell current at 50 MHz
+        - 0.190 mA
+        - 0.195 mA
+        - 0.316 mA
+        - 0.323 mA
+        - 0.541 mA
+        - 0.563 mA
+      * - top plate at the end of its charge phase, 50 MHz
+        - -11.8 mV
+        - -6.6 mV
+        - -26.8 mV
+        - -15.8 mV
+        - -75.8 mV
+        - -47.7 mV
+      * - largest hv gate voltage
+        - 2.55 V
+        - 2.56 V
+        - 2.56 V
+        - 2.65 V
+        - 2.55 V
+        - 2.86 V
+
+   The runs are build/old_charge_CORNER and build/charge_new_CORNER. The drive from vout is now only the output-switch shifters and the well, since the kick's charge comes out of the other flying capacitor before it reaches vout. The old cell's stress figure covers fewer device terminals than the new bench, which takes every hv gate against its drain and source.
 
 Output switch and its gate drive
    The output PMOS is 20 um wide (340 ohm at slow_cold). Its command is the undelayed phase AND the bottom plate sensed at the cap-driver output, so it turns on only after its plate has risen and off before it falls. The switch_timing bench runs the phase generator and one full cell at a 200 MHz clock and prints both edge margins: at least 0.78 ns on the output switch and 0.69 ns on the charge switch, at fast_hot (switch_timing rows, met at every corner). The level shifters and the bulk switch run from the well node, which carries a 0.7 pF reservoir, more than ten times the switch gate and its shifter. The well follows the top plate while the switch conducts and vout while it is off, switched by the gate shifter itself.
@@ -19,6 +71,56 @@ Cap drivers
 
 Precharge
    A 160 um sg13_hv PMOS connects vin to vout while en is low and for four rising clk edges after it rises (the done flop of the phase generator), so vout is within 0.3 V of vin before the first packet. Its well is switched to the higher of vin and vout and held to vout by a weak device while off (precharge bench: 109 ohm at tt, 177 ohm at slow_cold).
+
+Start-up
+   The startup_slice bench runs one cell with its driver, capacitors and a kit-cell copy of its phase_gen slice at 40 MHz a cell (a 160 MHz clk, the top of the VCO's ceiling) into a quarter of the output capacitor and a 0.125 mA mirror sink that draws from power-up. It reaches the precharge switch through 700 ohm, so vout sits at 1.04 V at en at slow_cold, as in the doubler at 0.5 mA. While en is low the hold sets gn to vin, and the charge switches take the top plates to 0.3 to 0.4 V. The first plate edge lifts the other top plate to about 1.5 V, and gn reaches about 2.9 V on the first packet at slow_cold, where the old cell's first kick lifted it from 0.01 V to about 1.1 V. The bench prints the mean output of the last four cell periods, 1.5 us after en, the time from en until vout first reaches 1.9 V, and the boost node at en (schematic, runs build/slice_old_CORNER before the change and build/slice_new_CORNER after it, where slow_cold holds both temperatures):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vout at en
+        - Output at the end, old cell
+        - Output at the end
+        - 1.9 V after en, old cell
+        - 1.9 V after en
+        - gn at en, old cell
+        - gn at en
+      * - slow_cold
+        - 1.044 V
+        - 2.057 V
+        - 2.061 V
+        - 332 ns
+        - 138 ns
+        - 0.015 V
+        - 1.140 V
+      * - ss, 1.14 V, 125 C
+        - 1.041 V
+        - 2.013 V
+        - 2.021 V
+        - 397 ns
+        - 184 ns
+        - 0.014 V
+        - 1.139 V
+      * - tt
+        - 1.105 V
+        - 2.196 V
+        - 2.199 V
+        - 159 ns
+        - 107 ns
+        - 0.014 V
+        - 1.200 V
+      * - fast_hot
+        - 1.225 V
+        - 2.444 V
+        - 2.447 V
+        - 110 ns
+        - 80 ns
+        - 0.014 V
+        - 1.320 V
+
+   The old cell met the 2.0 V of the startup_slice_output row at both temperatures, but it sat near 1.04 V for about 300 ns at slow_cold before its boost built up, and it collapsed with a little less margin (design failures, boost nodes floated while en was low). The output at the end is open loop, so it only shows that the cell carries a quarter of the load at the VCO's ceiling. The largest hv gate voltage in the slice is 2.87 V at fast_hot, where the output runs unregulated to 2.45 V.
+
 
 Loop
 ----

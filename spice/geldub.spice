@@ -38,14 +38,14 @@ XCfa0_0 top_a0 plate_a0 cap_cmim w=63.2u l=63.2u
 XCfa0_1 top_a0 plate_a0 cap_cmim w=63.2u l=63.2u
 Cplate_a0 plate_a0 vss 64f
 XCwa0 well_a0 vss cap_cmim w=21.6u l=21.6u
-XCba0 gn_a0 kick_a0 cap_cmim w=15.3u l=15.3u
+XCba0 gn_a0 kick_a0 cap_cmim w=12u l=12u
 Ckick_a0 kick_a0 vss 5f
 Vsense_a0 out_a0 vout 0
 XCfb0_0 top_b0 plate_b0 cap_cmim w=63.2u l=63.2u
 XCfb0_1 top_b0 plate_b0 cap_cmim w=63.2u l=63.2u
 Cplate_b0 plate_b0 vss 64f
 XCwb0 well_b0 vss cap_cmim w=21.6u l=21.6u
-XCbb0 gn_b0 kick_b0 cap_cmim w=15.3u l=15.3u
+XCbb0 gn_b0 kick_b0 cap_cmim w=12u l=12u
 Ckick_b0 kick_b0 vss 5f
 Vsense_b0 out_b0 vout 0
 
@@ -56,14 +56,14 @@ XCfa1_0 top_a1 plate_a1 cap_cmim w=63.2u l=63.2u
 XCfa1_1 top_a1 plate_a1 cap_cmim w=63.2u l=63.2u
 Cplate_a1 plate_a1 vss 64f
 XCwa1 well_a1 vss cap_cmim w=21.6u l=21.6u
-XCba1 gn_a1 kick_a1 cap_cmim w=15.3u l=15.3u
+XCba1 gn_a1 kick_a1 cap_cmim w=12u l=12u
 Ckick_a1 kick_a1 vss 5f
 Vsense_a1 out_a1 vout 0
 XCfb1_0 top_b1 plate_b1 cap_cmim w=63.2u l=63.2u
 XCfb1_1 top_b1 plate_b1 cap_cmim w=63.2u l=63.2u
 Cplate_b1 plate_b1 vss 64f
 XCwb1 well_b1 vss cap_cmim w=21.6u l=21.6u
-XCbb1 gn_b1 kick_b1 cap_cmim w=15.3u l=15.3u
+XCbb1 gn_b1 kick_b1 cap_cmim w=12u l=12u
 Ckick_b1 kick_b1 vss 5f
 Vsense_b1 out_b1 vout 0
 
@@ -74,14 +74,14 @@ XCfa2_0 top_a2 plate_a2 cap_cmim w=63.2u l=63.2u
 XCfa2_1 top_a2 plate_a2 cap_cmim w=63.2u l=63.2u
 Cplate_a2 plate_a2 vss 64f
 XCwa2 well_a2 vss cap_cmim w=21.6u l=21.6u
-XCba2 gn_a2 kick_a2 cap_cmim w=15.3u l=15.3u
+XCba2 gn_a2 kick_a2 cap_cmim w=12u l=12u
 Ckick_a2 kick_a2 vss 5f
 Vsense_a2 out_a2 vout 0
 XCfb2_0 top_b2 plate_b2 cap_cmim w=63.2u l=63.2u
 XCfb2_1 top_b2 plate_b2 cap_cmim w=63.2u l=63.2u
 Cplate_b2 plate_b2 vss 64f
 XCwb2 well_b2 vss cap_cmim w=21.6u l=21.6u
-XCbb2 gn_b2 kick_b2 cap_cmim w=15.3u l=15.3u
+XCbb2 gn_b2 kick_b2 cap_cmim w=12u l=12u
 Ckick_b2 kick_b2 vss 5f
 Vsense_b2 out_b2 vout 0
 
@@ -92,14 +92,14 @@ XCfa3_0 top_a3 plate_a3 cap_cmim w=63.2u l=63.2u
 XCfa3_1 top_a3 plate_a3 cap_cmim w=63.2u l=63.2u
 Cplate_a3 plate_a3 vss 64f
 XCwa3 well_a3 vss cap_cmim w=21.6u l=21.6u
-XCba3 gn_a3 kick_a3 cap_cmim w=15.3u l=15.3u
+XCba3 gn_a3 kick_a3 cap_cmim w=12u l=12u
 Ckick_a3 kick_a3 vss 5f
 Vsense_a3 out_a3 vout 0
 XCfb3_0 top_b3 plate_b3 cap_cmim w=63.2u l=63.2u
 XCfb3_1 top_b3 plate_b3 cap_cmim w=63.2u l=63.2u
 Cplate_b3 plate_b3 vss 64f
 XCwb3 well_b3 vss cap_cmim w=21.6u l=21.6u
-XCbb3 gn_b3 kick_b3 cap_cmim w=15.3u l=15.3u
+XCbb3 gn_b3 kick_b3 cap_cmim w=12u l=12u
 Ckick_b3 kick_b3 vss 5f
 Vsense_b3 out_b3 vout 0
 

@@ -14,7 +14,7 @@ FLYING_UNITS = 2  # 12 pF a flying capacitor
 OUTPUT_UNITS = 20  # 120 pF on vout
 
 RESERVOIR = "w=21.6u l=21.6u"  # 0.70 pF, over ten times the output switch gate and its shifter
-BOOST = "w=15.3u l=15.3u"  # 0.35 pF, about three times the charge switch gate
+BOOST = "w=12u l=12u"  # 0.22 pF, lifts gn by about 0.85 of the kick
 COMPENSATION = "w=50u l=50u"  # 3.75 pF
 COMPENSATION_R = "w=0.5u l=30u"  # rhigh, 82 kohm typical
 
