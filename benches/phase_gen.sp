@@ -26,32 +26,29 @@ Xpg clk en pre_on
 * precharge level shifter input (5 fF) and 30 fF of wire
 Cpre pre_on 0 35f
 
-* cap_driver stand-in: a kit buffer into 160 fF gives plate edges of about 1 ns;
-* the drv net also carries 13 fF for the driver input and wire beyond the buffer pin
-Xpla0 plate_a0 drv_a0 vbench 0 sg13g2_buf_1
-Xplb0 plate_b0 drv_b0 vbench 0 sg13g2_buf_1
-Xpla1 plate_a1 drv_a1 vbench 0 sg13g2_buf_1
-Xplb1 plate_b1 drv_b1 vbench 0 sg13g2_buf_1
-Xpla2 plate_a2 drv_a2 vbench 0 sg13g2_buf_1
-Xplb2 plate_b2 drv_b2 vbench 0 sg13g2_buf_1
-Xpla3 plate_a3 drv_a3 vbench 0 sg13g2_buf_1
-Xplb3 plate_b3 drv_b3 vbench 0 sg13g2_buf_1
-Cpla0 plate_a0 0 160f
-Cplb0 plate_b0 0 160f
-Cpla1 plate_a1 0 160f
-Cplb1 plate_b1 0 160f
-Cpla2 plate_a2 0 160f
-Cplb2 plate_b2 0 160f
-Cpla3 plate_a3 0 160f
-Cplb3 plate_b3 0 160f
-Cdra0 drv_a0 0 13f
-Cdrb0 drv_b0 0 13f
-Cdra1 drv_a1 0 13f
-Cdrb1 drv_b1 0 13f
-Cdra2 drv_a2 0 13f
-Cdrb2 drv_b2 0 13f
-Cdra3 drv_a3 0 13f
-Cdrb3 drv_b3 0 13f
+* plate drivers, each into its flying capacitor, which the switches hold near a
+* fixed level during a plate edge; the drv nets carry 5 fF of wire
+.include ../spice/cap_driver.spice
+Xdrv0 drv_a0 drv_b0 plate_a0 plate_b0 vbench 0 cap_driver
+Xdrv1 drv_a1 drv_b1 plate_a1 plate_b1 vbench 0 cap_driver
+Xdrv2 drv_a2 drv_b2 plate_a2 plate_b2 vbench 0 cap_driver
+Xdrv3 drv_a3 drv_b3 plate_a3 plate_b3 vbench 0 cap_driver
+Cpla0 plate_a0 0 12p
+Cplb0 plate_b0 0 12p
+Cpla1 plate_a1 0 12p
+Cplb1 plate_b1 0 12p
+Cpla2 plate_a2 0 12p
+Cplb2 plate_b2 0 12p
+Cpla3 plate_a3 0 12p
+Cplb3 plate_b3 0 12p
+Cdra0 drv_a0 0 5f
+Cdrb0 drv_b0 0 5f
+Cdra1 drv_a1 0 5f
+Cdrb1 drv_b1 0 5f
+Cdra2 drv_a2 0 5f
+Cdrb2 drv_b2 0 5f
+Cdra3 drv_a3 0 5f
+Cdrb3 drv_b3 0 5f
 
 * switch-cell inputs: a small inverter (3 fF) and 20 fF of wire on every command
 Cpona0 pon_a0 0 23f

@@ -4,11 +4,12 @@
 import sys
 from pathlib import Path
 
-# The plates move three dlygate4sd3_1 cells after their phase, so the switch cell
-# has turned the old switch off first. The delay is shortest at fast_hot, where
-# three cells keep about 1.1 ns between command and plate and two would keep
-# about 0.76 ns, under the 0.8 ns that the phase_gen testbench requires.
-DELAY_STAGES = 3
+# The plates move one dlygate4sd3_1 cell and the plate driver's long first stage
+# after their phase, so the switch cell has turned the old switch off first. The
+# delay sits mostly in the driver because a kit delay cell is four more gates that
+# switch at every packet, and every device counts at each time step of a
+# whole-circuit run (design note, simulation).
+DELAY_STAGES = 1
 
 PORTS = ["clk", "en", "pre_on"]
 for index in range(4):
@@ -60,7 +61,7 @@ def header():
         "* done sets on the fourth rising clk edge after the counters are released and",
         "* turns pre_on off; the plates start half a clk period later with go_late.",
         "* When en falls, pre_on and go turn every command off at once, and the plates",
-        "* drop only when en_late resets go_late. The three delay cells give the switch",
+        "* drop only when en_late resets go_late. The delay cell gives the switch",
         "* cells the same time to turn off as the plate delay of each slice below.",
     ]
     lines += delay_chain("dly_en", "en", "en_late", "commands off before the plates drop")
