@@ -2,9 +2,9 @@
 .subckt cap_driver in_a in_b plate_a plate_b vin vss
 
 * plate A chain
-* The first stage is long and slow on purpose: it carries most of the
-* non-overlap delay that three kit delay cells gave before, about 0.6 ns on a
-* rising plate and 0.5 ns on a falling one, with no extra gate to switch.
+* The first stage is long and slow on purpose. It carries the non-overlap
+* delay that two more kit delay cells a slice gave before, with no extra gates
+* to switch (switch_timing margins in the design note).
 XA1_N a1 in_a vss vss sg13_lv_nmos w=0.3u l=2.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; delays the rising plate, the charge switch turns off first
 XA1_P a1 in_a vin vin sg13_lv_pmos w=0.6u l=1.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; delays the falling plate, the output switch turns off first
 XA2_N a2 a1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; taper of 3
