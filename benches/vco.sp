@@ -22,11 +22,11 @@ Ren en_src en 1k
 * It may start from vset+vpre and step to vset at tpre. The source overshoots
 * by the step for ln(2) RC, so vctrl reaches vset then instead of settling over
 * several RC. The block's own capacitance on vctrl only makes it arrive from
-* below.
-.param vset=0 vpre=0 tpre=1n
+* below. The ceiling run also steps the source by vstep at tstep.
+.param vset=0 vpre=0 tpre=1n vstep=0 tstep=1
 .param rout=100k cout=5p tkick={rout*cout*0.693}
 Vctl vctl_src 0 pwl(0 {vset+vpre} {tpre} {vset+vpre} {tpre+1n} {vset-vpre}
-+ {tpre+tkick} {vset-vpre} {tpre+tkick+1n} {vset})
++ {tpre+tkick} {vset-vpre} {tpre+tkick+1n} {vset} {tstep} {vset} {tstep+1n} {vset+vstep})
 Rctl vctl_src vctrl {rout}
 Cctl vctrl 0 {cout}
 
@@ -53,34 +53,37 @@ save clk vctrl vsup xvco.ring1 xvco.ring2 i(vsup) i(vctl)
 * can settle at its unstable balance point and read as stopped.
 
 * rate sweep
-* The rate settles to 1 % about 30 ns after the first clk edge, so three to
-* five periods are taken from 70 ns. Slower points get a longer run.
-set vlist = ( 0 0.2 0.35 0.5 0.6 0.7 0.8 0.9 1.0 )
-set vname = ( _0v00 _0v20 _0v35 _0v50 _0v60 _0v70 _0v80 _0v90 _1v00 )
+* Below the ceiling the rate settles to 1 % about 30 ns after the first clk
+* edge. At the ceiling nstarve kicks the gate of XCEIL when en rises, and the
+* rate runs 1 to 2 % fast for about 100 ns, so three to five periods are taken
+* from 150 ns. Slower points get a longer run. The points are closer where
+* the rate bends into the ceiling.
+set vlist = ( 0 0.35 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.9 1.0 )
+set vname = ( _0v00 _0v35 _0v45 _0v50 _0v55 _0v60 _0v65 _0v70 _0v75 _0v80 _0v90 _1v00 )
 set flist = ( )
 set nv = 0
 foreach vv $vlist
   alterparam vset = $vv
   reset
-  tran 0.1n 150n 0 0.2n
+  tran 0.1n 230n 0 0.2n
   let tend = time[length(time)-1]
-  if tend < 150n*0.999
+  if tend < 230n*0.999
     echo "error: transient stopped at $&tend s"
     set fail = 1
   end
   let ck = v(clk) gt 0.6
   let nl = length(ck)
-  let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 70n)) * (nl-1)
+  let nr = mean(((ck[1,nl-1] - ck[0,nl-2]) gt 0.5) * (time[1,nl-1] gt 150n)) * (nl-1)
   let fr = 0
   if nr > 5.5
-    meas tran t1 when v(clk)=0.6 rise=1 td=70n
-    meas tran t2 when v(clk)=0.6 rise=6 td=70n
+    meas tran t1 when v(clk)=0.6 rise=1 td=150n
+    meas tran t2 when v(clk)=0.6 rise=6 td=150n
     let fr = 5/(t2-t1)/1e6
   end
   if nr > 3.5
     if nr < 5.5
-      meas tran t1 when v(clk)=0.6 rise=1 td=70n
-      meas tran t2 when v(clk)=0.6 rise=4 td=70n
+      meas tran t1 when v(clk)=0.6 rise=1 td=150n
+      meas tran t2 when v(clk)=0.6 rise=4 td=150n
       let fr = 3/(t2-t1)/1e6
     end
   else
@@ -340,7 +343,7 @@ let nn = $nc + 1
 set nc = "$&nn"
 
 * gain over the operating range: 30 MHz up to 200 MHz, or 90 % of the rate at 0.35 V if lower
-let ftop = 0.9*$flist[3]
+let ftop = 0.9*$flist[2]
 if ftop > 200
   let ftop = 200
 end
@@ -437,11 +440,58 @@ if fbelow > fcliff
   set fail = 1
 end
 
-* rate at the OTA bottom against the 0.5 mA need, 160 MHz at slow_cold, plus 10 %
-if $flist[3] < 176
-  echo "error: rate at vctrl 0.35 V below 176 MHz"
+* ceiling
+* vctrl sits at 0 V until the limit has settled, then the source steps to the
+* OTA's lowest output (0.35 V) through 10 kohm. Each rate is taken over the
+* last 200 ns of its part of the run.
+alterparam vset = 0
+alterparam vpre = 0
+alterparam rout = 10k
+alterparam tstep = 400e-9
+alterparam vstep = 0.35
+reset
+tran 0.1n 800n 0 0.2n
+let tend = time[length(time)-1]
+if tend < 800n*0.999
+  echo "error: transient stopped at $&tend s"
   set fail = 1
 end
+let ck = v(clk) gt 0.6
+let nl = length(ck)
+let ed = (ck[1,nl-1] - ck[0,nl-2]) gt 0.5
+let tk = time[1,nl-1]
+let nc0 = mean(ed * (tk gt 200n) * (tk lt 400n)) * (nl-1)
+let nc1 = mean(ed * (tk gt 600n)) * (nl-1)
+let fceil = 0
+let fbot = 0
+if nc0 > 2.5
+  let nlast = floor(nc0 + 0.5)
+  meas tran t1 when v(clk)=0.6 rise=1 td=200n
+  meas tran t2 when v(clk)=0.6 rise=$&nlast td=200n
+  let fceil = (nlast-1)/(t2-t1)/1e6
+end
+if nc1 > 2.5
+  let nlast = floor(nc1 + 0.5)
+  meas tran t1 when v(clk)=0.6 rise=1 td=600n
+  meas tran t2 when v(clk)=0.6 rise=$&nlast td=600n
+  let fbot = (nlast-1)/(t2-t1)/1e6
+end
+meas tran vbot avg v(vctrl) from=600n to=800n
+echo "ceiling_mhz = $&fceil"
+echo "freq_mhz_at_ota_bottom = $&fbot"
+echo "vctrl_ota_bottom_v = $&vbot"
+if fceil = 0
+  echo "error: no steady rate at vctrl 0 V"
+  set fail = 1
+end
+* The OTA can only hold the ceiling if its lowest output already reaches it.
+if fbot < 0.97*fceil
+  echo "error: rate at vctrl 0.35 V more than 3 % below the ceiling"
+  set fail = 1
+end
+alterparam rout = 100k
+alterparam tstep = 1
+alterparam vstep = 0
 
 * vctrl for 64 MHz
 let vp = -1

@@ -42,6 +42,18 @@ VCO kept crawling near its stop at 125 C
 VCO mirrors sized for another bias diode
    The VCO's two mirrors of nbias (the clamp replica and the offset that stops the ring) were sized for a 1u/2u diode, while the bias block uses 1u/12u. The offset then took about six times its current, and the ring sat stopped at vctrl = 0.55 V at tt in the first whole-circuit run. Both mirrors are now sized against the 1u/12u diode, and the offset is a quarter of the bias current, which also keeps the stop below the clamp at fast_hot.
 
+VCO limit reference rang
+   With XREF moved into moderate inversion and its resistor lengthened to 600 um of rppd, the Vgs/R cell of the ceiling oscillated at about 50 MHz at tt. ref_res swung between 0.23 and 0.39 V, and at the ceiling the clk period moved by up to 7 % from one period to the next (schematic, scratch runs build/scratch/runs/wave2_vB_tt and periods_vB_tt). The loop around XREF integrates on ref_drain, and its second pole, at ref_res, had come down with the larger gate and resistor. 74 fF of MIM on ref_drain holds it, and the period now moves by 0.4 % (run build/scratch/runs/periods_v9_tt).
+
+Ceiling reference slow to start
+   With the 74 fF on ref_drain tied to vss, the Vgs/R cell needed about 0.7 us to come up from 0 V at slow_cold, because only the feed current, 0.06 uA there, charged it. The loop_dc bench starts its VCO copy from 0 V with uic and measures from 0.5 us, so it found no clk at any vctrl at slow_cold and lost the 0.5 mA point at tt (runs build/loopdc1_sc and loopdc1_tt). The whole circuit releases en 0.5 us after the supplies and would have started the pump late. The capacitor now goes to vdd, which lifts ref_drain with the supply, and the ceiling gate is within 25 mV of its final level 0.2 us after the start at slow_cold (scratch run build/scratch/ld/fit2).
+
+Ring stalled at fast_hot when enabled at the ceiling
+   Without a capacitor on the replica gate, nstarve kicked the gate up by 130 mV through XCEIL when en rose with vctrl at 0 V. The ring started at about twice the ceiling and at fast_hot settled onto its balance point within 15 ns, with every ring node near 0.77 V and no clk edge in the next 300 ns (schematic, scratch run build/scratch/runs/wave_v9_fh). 0.1 pF on the gate cuts the kick to a rate 1 to 2 % fast that fades in about 100 ns.
+
+Cliff check lost its reference at fast_hot
+   With the reference alone the fast_hot ceiling was 95 MHz. The vco bench takes the gain for its check at the stop from 30 MHz up to 90 % of the rate at vctrl = 0.35 V, so that range ended at 86 MHz, the mean gain fell from 344 to 292 MHz/V, and the rate 20 mV below the stop, 6.45 MHz and no faster than before, failed the check (run build/vco2_fh). A thick-oxide NMOS beside XCEIL now lifts the fast_hot ceiling to 147 MHz, and the rate 20 mV below the stop, 6.48 MHz, passes against a limit of 7.07 MHz (run build/vco5_fh).
+
 Two delay cells a slice
    Cutting each slice's non-overlap delay from three kit delay cells to two left 0.76 ns between a switch command going off and its plate moving at fast_hot, where the delay cells are fastest, under the 0.8 ns the phase_gen bench asks. Every slice keeps three. The en delay likewise keeps three: with two, the commands were off only 0.60 ns before the plates dropped at tt.
 
@@ -115,6 +127,9 @@ Step overshoot counted the level before the step
 
 Duty measured with a drifting rate
    The vco bench's first duty formula took the period from edges spread over the run, so a rate that still drifted read 51.85 % where the duty was 49.86 %. Duty now comes from each period's own edges.
+
+Ceiling points read fast after en
+   The first vco bench with the new limit measured the sweep from 70 ns. At the ceiling the rate still ran 1 to 2 % fast then, by an amount that grew with vctrl, so the bench reported the rate rising between 0 V and 0.35 V at tt and slow_cold (runs build/vco1_tt and vco1_sc). The sweep now measures from 150 ns, and the ceiling and the rate at 0.35 V come from a run of their own that waits 200 ns at each.
 
 Stop searched from a parked ring
    A stop point found by starting each trial with the ring parked still showed clk edges when the ring arrived running (9 edges at fast_hot). Every trial now starts with the ring running from vctrl = 0.5 V.

@@ -30,7 +30,40 @@ OTA and compensation
    A five-transistor OTA with a long NMOS pair (2u/16u, gm about 10 uS at 1.5 uA a side) drives vctrl. Compensation is an rhigh resistor of about 78 kOhm in series with 3.75 pF to vss. The loop works with vctrl high, 0.8 to 1.1 V at tt and fast_hot, because the VCO's rate falls as vctrl rises and light loads need low rates. The mirror load is wide and short (20u/2.5u, gm/Id about 20), so its saturation voltage is 0.12 to 0.15 V and the output branch stays saturated with 0.21 V across it at fast_hot and 0.1 mA. With the old 3u/4u load the gain collapsed there: vfb - vref at the 0.1 mA rate was 13.1, 11.5 and 21.4 mV at tt, slow_cold and fast_hot, and is now 9.0, 8.6 and 7.2 mV; at the 0.5 mA rate it is 0.1, -2.1 and -2.5 mV (loop_dc bench, schematic, runs build/ota5/base_loop_dc_CORNER and final_loop_dc_CORNER). What is left at 0.1 mA is mostly the 50 to 78 nA that the VCO's vctrl clamp draws at that point, which costs I/gm of 6 to 7 mV whatever the OTA's gain (design failures). The mirror pole fell from about 30 MHz to 13 MHz (ota_ac bench), still far above the loop's crossover near 0.7 MHz.
 
 VCO
-   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 182 kOhm rppd degeneration resistor and a 32 um control PMOS in weak inversion, so the gain is 608 MHz/V at tt, 405 at slow_cold and 344 at fast_hot. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias, just above its threshold, offsets the control current at fast_hot only, so the stop stays under the clamp there while the rate still falls softly to the stop at tt and slow_cold. A Vgs/R reference caps the ceiling (424 MHz at tt, 292 MHz at slow_cold, 209 MHz at fast_hot), and a PMOS follower clamps vctrl 0.100, 0.055 and 0.104 V above the stop, so a light load parks the VCO without winding the OTA far past it. At the 0.5 mA rate vctrl sits at 0.82 V at tt and 0.61 V at slow_cold (loop_dc bench). The block has 80 transistors. The vco bench prints these figures at every corner (schematic, runs build/vco4/vco-tt3, vco-slow_cold3 and vco-fast_hot3, 5 to 7 CPU minutes each).
+   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 200 kOhm rppd degeneration resistor and a 32 um control PMOS in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias, just above its threshold, offsets the control current at fast_hot only, so the stop stays under the clamp there while the rate still falls softly to the stop at tt and slow_cold. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
+
+   The ceiling limits the control current itself. An NMOS (XCEIL) sits between the control PMOS and the diode of the starve mirror, with its gate on a replica stack of one XCEIL finger over one diode finger. Below the ceiling it is in triode and passes the control current. At the ceiling it saturates at twice the replica current and the control PMOS drops into triode, so the rate stays on its gain slope to within a few percent of the ceiling. The first cut limited the current with a PMOS in series with the degeneration resistor, which bends the curve over about nUT/R of current, so its ceiling was a soft shoulder that the OTA never reached at tt. The replica current is a Vgs/R current (a moderate-inversion NMOS over 680 um of rppd, 1.0 uA at tt) less a copy of the bias current (0.61 uA at tt). The ring needs the most current per MHz at slow_cold, where the bias current is smallest, so the difference rises where it is needed. A thick-oxide NMOS beside XCEIL, whose gate sees nbias less nstarve, adds current at fast_hot only, where the ring is slow too. The degeneration resistor grew from 182 to 200 kOhm to take over the drop of the old limiting PMOS, so the curve below the ceiling, the stop and the clamp margins are where they were. The references draw about 1.7 uA more than before, and the block has 85 transistors and two MIM capacitors, one for the stability of the Vgs/R loop and one that holds the replica gate when en rises (design failures, VCO limit reference rang and ring stalled at fast_hot).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ceiling before
+        - Ceiling now
+        - Gain at the 0.1, 0.3 and 0.5 mA rates (vctrl)
+        - Clamp above stop
+      * - tt
+        - 424 MHz
+        - 153 MHz
+        - 488, 488, 488 MHz/V (0.90, 0.85, 0.81 V)
+        - 0.100 V
+      * - slow_cold
+        - 292 MHz
+        - 150 MHz
+        - 237, 434, 427 MHz/V (0.75, 0.65, 0.55 V)
+        - 0.055 V
+      * - ss, 1.14 V, 125 C
+        - 265 MHz
+        - 149 MHz
+        - 421, 551, 525 MHz/V (0.80, 0.72, 0.63 V)
+        - 0.178 V
+      * - fast_hot
+        - 209 MHz
+        - 147 MHz
+        - 322, 130, 241 MHz/V (1.11, 1.01, 0.96 V)
+        - 0.104 V
+
+   The rates are four times the cell rates that one switch cell needs at 0.1, 0.3 and 0.5 mA against a held 2.0 V output (56 MHz of clk at 0.5 mA at tt, 104 at slow_cold, 112 at ss, 1.14 V and 125 C, and 31 at fast_hot). Each gain is the slope of the sweep segment that holds the rate, so at tt all three come from the segment between 0.80 and 0.90 V. The bend into the ceiling is sharp. At ss, 1.14 V and 125 C, for example, the rate reads 129 MHz at 0.60 V, where the segment below still has 525 MHz/V, and 147 MHz at 0.55 V, so 1.2 times the 0.5 mA rate (134 MHz) lies on the slope. The figures are from the vco bench on the schematic (runs build/vco5_tt, vco5_sc, vco5_sh and vco5_fh, the third at slow_cold with temp = 125, 8 to 11 CPU minutes each, and build/base_vco_CORNER for the ceilings before). At the 0.5 mA rate vctrl sits at 0.82 V at tt and 0.61 V at slow_cold, and vfb - vref at the 0.1 mA rate is 9.0, 8.3 and 7.3 mV at tt, slow_cold and fast_hot (loop_dc bench, schematic, runs build/loopdc4_CORNER). MCNOTE
 
 Soft start
    The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.

@@ -10,26 +10,49 @@ XREP1 rep_mid rep_mid vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd
 XREP2 clamp_gate clamp_gate rep_mid vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; second drop, same as XREP1
 XREPN clamp_gate nbias vss vss sg13_lv_nmos w=0.15u l=30u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; 1/17 of the 1u/12u bias diode, 0.19 uA at tt
 
-* limit reference: Vgs/R cell
+* ceiling reference: Vgs/R cell
+* XREF runs in moderate inversion, where its Vgs over rppd gives a current that
+* is nearly flat with temperature. XSUB then takes a copy of the bias current,
+* which is smallest at ss, out of it, so the rest rises at ss, where the ring
+* needs the most current for a given rate.
 XFEED ref_drain rep_mid vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; half the replica current
-XREF ref_drain ref_res vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; weak inversion, its Vgs falls with temperature as fast as rhigh
+XREF ref_drain ref_res vss vss sg13_lv_nmos w=0.3u l=14u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; moderate inversion, sets the corner shape of the ceiling
 XFOL lim_gate ref_drain ref_res vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; follower that closes the loop around XREF
-XRREF ref_res vss vss rhigh w=0.5u l=150u ; Vgs/R, 0.45 uA at tt
-XLIMD lim_gate lim_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit diode of the limit mirror
+XRREF ref_res vss vss rppd w=0.5u l=680u ; Vgs/R, 1.0 uA at tt, rppd for its flat TC
+XCREF ref_drain vdd cap_cmim w=7u l=7u ; 74 fF steadies the Vgs/R loop, tied to vdd so that the cell starts with the supply
+XLIMD lim_gate lim_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; large for matching, the ceiling takes twice its error
+XLIM ceil_gate lim_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as XLIMD, long for its low Vds at ss -40 C
+XSUB ceil_gate nbias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 0.61 uA at tt and 0.40 uA at ss -40 C
+
+* ceiling replica: one finger each of XCEIL and XNDIO
+* The stack sets ceil_gate so that XCEIL and XNDIO, at twice the density of the
+* replica, carry exactly twice its current when the limit is reached.
+XCR1 ceil_gate ceil_gate ceil_mid vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one XCEIL finger
+XCR2 ceil_mid ceil_mid vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one XNDIO finger
+XCDEC ceil_gate vss cap_cmim w=8u l=8u ; 0.1 pF, holds the gate against the kick of nstarve when en rises
 
 * control branch
 * Every starve mirror is built from 0.3u/0.5u fingers with the ratio set by
 * finger count, so the NMOS and PMOS stage currents track into weak inversion.
+* XCEIL sits in triode below the ceiling. At the ceiling it saturates and XCTL
+* drops into triode, so the limit is a sharp knee in current rather than the
+* soft one of a limiting device in series with XRDEG.
+* The ring needs about a quarter more current per MHz at ff 125 C than at tt,
+* and the reference gives less there. XBYP, a thick-oxide NMOS beside XCEIL,
+* sees nbias less nstarve on its gate, which only at ff 125 C is above its
+* threshold at the ceiling, and lifts that ceiling from 95 to 147 MHz.
 * XOFF is a thick-oxide NMOS on nbias just above its threshold. It sinks about
 * 1.1 uA at ff 125 C, which keeps the stop below the clamp there, and little at
 * tt and ss -40 C, where the control current fades out in weak inversion
-* instead and the rate falls softly to the stop.
+* instead and the rate falls softly to the stop. It draws from ctl_drain, above
+* XCEIL, so it does not lower the ceiling.
 XCSW ctl_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; enable switch, a few mV at 3 uA
-XLIM ctl_lim lim_gate ctl_top vdd sg13_lv_pmos w=10u l=1u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u ; ten units of XLIMD, ceiling 424 MHz at tt and 209 MHz at ff 125 C
-XRDEG ctl_lim ctl_src vss rppd w=0.5u l=350u ; 182 kohm sets the gain, rppd keeps slow_cold fast at 0.35 V
-XCTL nstarve vctrl ctl_src vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; weak inversion, so its Vgs takes little of the slow_cold headroom at 0.35 V
+XRDEG ctl_top ctl_src vss rppd w=0.5u l=386u ; 200 kohm sets the gain and takes over the drop of the old limiting PMOS, so the rates below the ceiling stay put
+XCTL ctl_drain vctrl ctl_src vdd sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; weak inversion, so its Vgs takes little of the slow_cold headroom at 0.35 V
+XCEIL ctl_drain ceil_gate nstarve vss sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two XCR1 fingers, ceiling 153 MHz at tt and 151 MHz at ss -40 C
+XBYP ctl_drain nbias nstarve vss sg13_hv_nmos w=2u l=3.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; its size sets the ff 125 C ceiling
 XNDIO nstarve nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two 0.3u/0.5u fingers, the NMOS mirror unit
-XOFF nstarve nbias vss vss sg13_hv_nmos w=1u l=4.8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 0.13 uA at tt, a few nA at ss -40 C
+XOFF ctl_drain nbias vss vss sg13_hv_nmos w=1u l=4.8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 0.13 uA at tt, a few nA at ss -40 C
 XNOFF nstarve en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds the NMOS starve gates low with en low
 XPMIR pstarve nstarve vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one finger of XNDIO, half the control current
 XPDIO pstarve pstarve vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one 0.3u/0.5u finger, the PMOS mirror unit
@@ -67,8 +90,8 @@ XH3 ring3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 * output divider
 * The NAND takes ring2, which the keeper drives rail to rail down to the stop.
 * A starved stage in between would lose its swing there first. The NAND is
-* built from short devices because a long one lost its swing at the tt
-* ceiling of about 420 MHz and the divider stopped.
+* built from short devices because a long one lost its swing at 420 MHz,
+* the tt ceiling of the first cut, and the divider stopped.
 XGPA buf2 ring2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, light load on ring2
 XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; as XGPA
 XGNA buf2 ring2 nand_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; twice XGPA for the two-high stack
