@@ -77,6 +77,15 @@ Two delay cells a slice
 Phase latches without reset
    Replacing the falling-edge latches by the kit latch without reset (four transistors fewer) shortened the precharge count to three clk edges: a latch released while clk was high took its first value at once. The latches keep their reset.
 
+VCO gain without the offset device
+   To make the gain rise with the rate we first shortened XRDEG to 100 um (52 kOhm), cut XCTL from 32 um to 8 um and dropped XOFF. In hand DC sweeps of the control branch (schematic, runs build/explore/CORNER_A.sp against CORNER_386.sp for the old circuit) the ring current at the ff 125 C stop fell to a few tens of nA, so the stop moved from 1.127 V up to about 1.237 V, on top of the clamp. XOFF stayed in.
+
+Shorter XRDEG alone
+   With XRDEG at 100 um and XOFF still on ctl_drain (runs build/explore/CORNER_E.sp), the slope of the ring current 20 mV below the stop grew 2.1 times at fast_hot, about as much as the slope at the slow_cold 0.5 mA point (2.8 times). The offset device keeps the control current near 0.4 uA at the fast_hot stop, so XCTL runs at a high gm there and the shorter resistor raises the gain near the stop as much as at the top. XOFF now draws from ctl_src, where it shifts the curve by its current times XRDEG and leaves the ring current to fade in weak inversion.
+
+Wide control PMOS with XOFF on ctl_src
+   Moving XOFF to ctl_src with the 32 um XCTL and a 100 um XRDEG (runs build/explore/CORNER_B.sp) put the fast_hot stop at 1.233 V, at the clamp, and raised the tt 0.1 mA point by 66 mV, which would raise the loop's offset through the clamp current. XCTL is now 4 um and XOFF 2 um wide, which puts every stop and 0.1 mA point at or below its old vctrl.
+
 Whole-circuit simulation
 ------------------------
 

@@ -177,40 +177,66 @@ Loop model
    How the result depends on K_vco, point by point: scaling every K_vco by 0.8 and 1.25 gives a worst margin of 53.1 and 47.9 degrees and a crossover at slow_cold and 0.5 mA of 0.37 and 0.86 MHz. The margin at fast_hot and 0.1 mA reaches 45 degrees at 1.43 times its 316 MHz/V (452 MHz/V) and at tt and 0.1 mA at 1.86 times 585 MHz/V; the crossover at slow_cold and 0.5 mA falls to 0.3 MHz at 0.69 times 423 MHz/V (292 MHz/V). The other points keep over 74 degrees from 0.5 to 3 times their K_vco. A new VCO needs its vco run in model/figures.toml and `python3 model/loop.py`.
 
 VCO
-   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 200 kOhm rppd degeneration resistor and a 32 um control PMOS in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias, just above its threshold, offsets the control current at fast_hot only, so the stop stays under the clamp there while the rate still falls softly to the stop at tt and slow_cold. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
+   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 52 kOhm rppd degeneration resistor (XRDEG, 100 um) and a 4 um control PMOS (XCTL) in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias (XOFF), just above its threshold, draws about 1 uA through XRDEG at fast_hot only, which lowers the curve there by its drop and keeps the stop under the clamp, while the rate still falls softly to the stop at every corner. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
 
-   The ceiling limits the control current itself. An NMOS (XCEIL) sits between the control PMOS and the diode of the starve mirror, with its gate on a replica stack of one XCEIL finger over one diode finger. Below the ceiling it is in triode and passes the control current. At the ceiling it saturates at twice the replica current and the control PMOS drops into triode, so the rate stays on its gain slope to within a few percent of the ceiling. The first cut limited the current with a PMOS in series with the degeneration resistor, which bends the curve over about nUT/R of current, so its ceiling was a soft shoulder that the OTA never reached at tt. The replica current is a Vgs/R current (a moderate-inversion NMOS over 680 um of rppd, 1.0 uA at tt) less a copy of the bias current (0.61 uA at tt). The ring needs the most current per MHz at slow_cold, where the bias current is smallest, so the difference rises where it is needed. A thick-oxide NMOS beside XCEIL, whose gate sees nbias less nstarve, adds current at fast_hot only, where the ring is slow too. The degeneration resistor grew from 182 to 200 kOhm to take over the drop of the old limiting PMOS, so the curve below the ceiling, the stop and the clamp margins are where they were. The references draw about 1.7 uA more than before, and the block has 85 transistors and two MIM capacitors, one for the stability of the Vgs/R loop and one that holds the replica gate when en rises (design failures, VCO limit reference rang and ring stalled at fast_hot).
+   The ceiling limits the control current itself. An NMOS (XCEIL) sits between the control PMOS and the diode of the starve mirror, with its gate on a replica stack of one XCEIL finger over one diode finger. Below the ceiling it is in triode and passes the control current. At the ceiling it saturates at twice the replica current and the control PMOS drops into triode, so the rate stays on its gain slope to within a few percent of the ceiling. The first cut limited the current with a PMOS in series with the degeneration resistor, which bends the curve over about nUT/R of current, so its ceiling was a soft shoulder that the OTA never reached at tt. The replica current is a Vgs/R current (a moderate-inversion NMOS over 680 um of rppd, 1.0 uA at tt) less a copy of the bias current (0.61 uA at tt). The ring needs the most current per MHz at slow_cold, where the bias current is smallest, so the difference rises where it is needed. A thick-oxide NMOS beside XCEIL, whose gate sees nbias less nstarve, adds current at fast_hot only, where the ring is slow too. With the shorter XRDEG the ceiling sits 2 to 4 MHz higher than with the old 200 kOhm. The references draw about 1.7 uA more than before, and the block has 85 transistors and two MIM capacitors, one for the stability of the Vgs/R loop and one that holds the replica gate when en rises (design failures, VCO limit reference rang and ring stalled at fast_hot).
+
+   The gain now rises with the rate. The loop's crossover at slow_cold and 0.5 mA is set by the VCO gain there, and with a 200 kOhm XRDEG the gain was nearly flat, so the model put that crossover at 0.150 MHz while the margin at fast_hot and 0.1 mA was 51.2 degrees. With 52 kOhm the resistor is about the 1/gm of XCTL at the slow_cold 0.5 mA rate, so above a few tenths of a uA the gain follows the control current, while near the stop it is the weak-inversion slope of XCTL at a few tens of nA. XCTL is eight times narrower than before, and its larger Vsg takes the place of the drop that the old resistor gave near the stop, so the stops and the 0.1 mA points sit at or below their old vctrl. XOFF used to draw from ctl_drain. There it held the control current near 0.4 uA at the fast_hot stop, where XCTL then had a high gm, and a shorter resistor would have raised the gain near that stop as much as at the top (design failures, shorter XRDEG alone). On ctl_src it shifts the curve and leaves the ring current alone, and it is twice as wide to give the same shift over the shorter resistor.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - Ceiling before
-        - Ceiling now
+        - Ceiling
         - Gain at the 0.1, 0.3 and 0.5 mA rates (vctrl)
-        - Clamp above stop
+        - Stop, clamp above it
+        - Rate 20 mV below the stop (limit)
       * - tt
-        - 424 MHz
-        - 153 MHz
-        - 488, 488, 488 MHz/V (0.90, 0.85, 0.81 V)
-        - 0.100 V
+        - 155.9 MHz (152.6)
+        - 644, 644, 644 MHz/V (0.89, 0.86, 0.82 V), was 495
+        - 0.918 V, 0.100 V
+        - 7.4 MHz (17.2)
       * - slow_cold
-        - 292 MHz
-        - 150 MHz
-        - 237, 434, 427 MHz/V (0.75, 0.65, 0.55 V)
-        - 0.055 V
+        - 154.6 MHz (150.4)
+        - 531, 865, 983 MHz/V (0.74, 0.68, 0.63 V), was 235, 422, 424
+        - 0.787 V, 0.096 V (0.055)
+        - 4.9 MHz (16.4)
       * - ss, 1.14 V, 125 C
-        - 265 MHz
-        - 149 MHz
-        - 421, 551, 525 MHz/V (0.80, 0.72, 0.63 V)
-        - 0.178 V
+        - 151.8 MHz
+        - 948 MHz/V at 112 MHz (0.70 V)
+        - 0.901 V, 0.129 V
+        - 4.7 MHz (16.1)
       * - fast_hot
-        - 209 MHz
-        - 147 MHz
-        - 322, 130, 241 MHz/V (1.11, 1.01, 0.96 V)
-        - 0.104 V
+        - 149.7 MHz
+        - 333, 230, 607 MHz/V (1.06, 1.00, 0.98 V)
+        - 1.073 V, 0.158 V
+        - 6.4 MHz (13.1)
 
-   The rates are four times the cell rates that one switch cell needs at 0.1, 0.3 and 0.5 mA against a held 2.0 V output (56 MHz of clk at 0.5 mA at tt, 104 at slow_cold, 112 at ss, 1.14 V and 125 C, and 31 at fast_hot). Each gain is the slope of the sweep segment that holds the rate, so at tt all three come from the segment between 0.80 and 0.90 V. The bend into the ceiling is sharp. At ss, 1.14 V and 125 C, for example, the rate reads 129 MHz at 0.60 V, where the segment below still has 525 MHz/V, and 147 MHz at 0.55 V, so 1.2 times the 0.5 mA rate (134 MHz) lies on the slope. The figures are from the vco bench on the schematic (runs build/vco5_tt, vco5_sc, vco5_sh and vco5_fh, the third at slow_cold with temp = 125, 8 to 11 CPU minutes each, and build/base_vco_CORNER for the ceilings before). At the 0.5 mA rate vctrl sits at 0.82 V at tt and 0.61 V at slow_cold, and vfb - vref at the 0.1 mA rate is 9.0, 8.3 and 7.3 mV at tt, slow_cold and fast_hot (loop_dc bench, schematic, runs build/loopdc4_CORNER). MCNOTE
+   The rates are four times the cell rates that one switch cell needs at 0.1, 0.3 and 0.5 mA against a held 2.0 V output, as model/loop.py finds them (10.6, 33.3 and 58.0 MHz of clk at tt, 17.2, 55.8 and 101.6 at slow_cold, 6.0, 18.4 and 31.4 at fast_hot). Each gain is the slope of the sweep segment that holds the rate, so at tt all three come from the segment between 0.80 V and the point 20 mV below the stop. Bracketed figures are the circuit with the 200 kOhm resistor. The figures are from the vco bench on the schematic (runs build/gain-vco-tt, gain-vco-sc, gain-vco-sh and gain-vco-fh, the third at slow_cold with temp = 125, 570 to 870 CPU s each, and build/before-tt and before-slow_cold for the old resistor). Every row and every check of the bench is met at the four points, and the OTA's lowest output (0.35 V) still gives the ceiling within 1 %.
+
+   The loop model (model/figures.toml, the OTA from build/before-CORNER and before-fast_hot-ota, the compensation from build/gain-comp-CORNER) gives these crossovers, margins and tails:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.1 mA
+        - 0.3 mA
+        - 0.5 mA
+      * - tt
+        - 1.73 MHz, 59.7 deg, 0.25 us
+        - 1.46 MHz, 87.4 deg, 0.35 us
+        - 1.01 MHz, 108.7 deg, 0.49 us
+      * - slow_cold
+        - 1.00 MHz, 73.6 deg, 0.32 us
+        - 0.97 MHz, 105.5 deg, 0.50 us
+        - 0.44 MHz, 116.5 deg, 0.70 us
+      * - fast_hot
+        - 1.23 MHz, 51.8 deg, 0.24 us
+        - 0.78 MHz, 79.1 deg, 0.30 us
+        - 1.88 MHz, 82.0 deg, 0.30 us
+
+   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 2.2 mV at slow_cold (loop_dc bench, schematic, run build/gain-loop_dc-sc), against the 7.2 mV of the loop section, because the 0.1 mA point now sits 36 mV lower (0.733 V) and the clamp draws less there. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path. The tt and fast_hot runs are open. MCNOTE
 
 Soft start
    The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. With the 1u/4u OTA pair of the loop rework the tap carries 0.41 pF instead of 0.55 pF, and the target reaches 1 % at 1.37, 1.49 and 1.46 us (soft_start bench, schematic, runs build/final6/soft_start-CORNER); the idle run has not been read with it. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
