@@ -177,7 +177,7 @@ Loop model
    How the result depends on K_vco, point by point: scaling every K_vco by 0.8 and 1.25 gives a worst margin of 53.1 and 47.9 degrees and a crossover at slow_cold and 0.5 mA of 0.37 and 0.86 MHz. The margin at fast_hot and 0.1 mA reaches 45 degrees at 1.43 times its 316 MHz/V (452 MHz/V) and at tt and 0.1 mA at 1.86 times 585 MHz/V; the crossover at slow_cold and 0.5 mA falls to 0.3 MHz at 0.69 times 423 MHz/V (292 MHz/V). The other points keep over 74 degrees from 0.5 to 3 times their K_vco. A new VCO needs its vco run in model/figures.toml and `python3 model/loop.py`.
 
 VCO
-   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 52 kOhm rppd degeneration resistor (XRDEG, 100 um) and a 4 um control PMOS (XCTL) in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias (XOFF), just above its threshold, draws about 1 uA through XRDEG at fast_hot only, which lowers the curve there by its drop and keeps the stop under the clamp, while the rate still falls softly to the stop at every corner. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
+   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 52 kOhm rppd degeneration resistor (XRDEG, 100 um) and a 4 um control PMOS (XCTL) in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias (XOFF), just above its threshold, draws about 2.3 uA through XRDEG at fast_hot and little elsewhere, which lowers the curve there by its drop and keeps the stop under the clamp, while the rate still falls softly to the stop at every corner. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
 
    The ceiling limits the control current itself. An NMOS (XCEIL) sits between the control PMOS and the diode of the starve mirror, with its gate on a replica stack of one XCEIL finger over one diode finger. Below the ceiling it is in triode and passes the control current. At the ceiling it saturates at twice the replica current and the control PMOS drops into triode, so the rate stays on its gain slope to within a few percent of the ceiling. The first cut limited the current with a PMOS in series with the degeneration resistor, which bends the curve over about nUT/R of current, so its ceiling was a soft shoulder that the OTA never reached at tt. The replica current is a Vgs/R current (a moderate-inversion NMOS over 680 um of rppd, 1.0 uA at tt) less a copy of the bias current (0.61 uA at tt). The ring needs the most current per MHz at slow_cold, where the bias current is smallest, so the difference rises where it is needed. A thick-oxide NMOS beside XCEIL, whose gate sees nbias less nstarve, adds current at fast_hot only, where the ring is slow too. With the shorter XRDEG the ceiling sits 2 to 4 MHz higher than with the old 200 kOhm. The references draw about 1.7 uA more than before, and the block has 85 transistors and two MIM capacitors, one for the stability of the Vgs/R loop and one that holds the replica gate when en rises (design failures, VCO limit reference rang and ring stalled at fast_hot).
 
@@ -236,7 +236,7 @@ VCO
         - 0.78 MHz, 79.1 deg, 0.30 us
         - 1.88 MHz, 82.0 deg, 0.30 us
 
-   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 2.2 mV at slow_cold (loop_dc bench, schematic, run build/gain-loop_dc-sc), against the 7.2 mV of the loop section, because the 0.1 mA point now sits 36 mV lower (0.733 V) and the clamp draws less there. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path. The tt and fast_hot runs are open. MCNOTE
+   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 2.2 mV at slow_cold (loop_dc bench, schematic, run build/gain-loop_dc-sc), against the 7.2 mV of the loop section, because the 0.1 mA point now sits 33 mV lower (0.733 V against 0.766 V in run build/before-slow_cold) and the clamp draws less there. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path. The tt and fast_hot runs are open. MCNOTE
 
 Soft start
    The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. With the 1u/4u OTA pair of the loop rework the tap carries 0.41 pF instead of 0.55 pF, and the target reaches 1 % at 1.37, 1.49 and 1.46 us (soft_start bench, schematic, runs build/final6/soft_start-CORNER); the idle run has not been read with it. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.

@@ -6,7 +6,7 @@ XENP en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.2
 XENN en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum inverter
 
 * clamp reference: two PMOS drops below vdd
-XREP1 rep_mid rep_mid vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; near the control PMOS current density at the stop
+XREP1 rep_mid rep_mid vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; puts the clamp 0.10 to 0.16 V above the stop
 XREP2 clamp_gate clamp_gate rep_mid vdd sg13_lv_pmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; second drop, same as XREP1
 XREPN clamp_gate nbias vss vss sg13_lv_nmos w=0.15u l=30u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; 1/17 of the 1u/12u bias diode, 0.19 uA at tt
 
@@ -47,16 +47,16 @@ XCDEC ceil_gate vss cap_cmim w=8u l=8u ; 0.1 pF, holds the gate against the kick
 * points at the vctrl they had with the old 200 kohm.
 * XOFF is a thick-oxide NMOS on nbias just above its threshold. It draws from
 * ctl_src, so it moves the curve down by its current times XRDEG and leaves the
-* ring current alone. It sinks about 1 uA at ff 125 C, which keeps the stop
+* ring current alone. It sinks about 2.3 uA at ff 125 C, which keeps the stop
 * below the clamp there, and little at tt and ss -40 C. On ctl_drain it raised
 * the control current near the stop and with it the gain there.
 XCSW ctl_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; enable switch, a few mV at 3 uA
 XRDEG ctl_top ctl_src vss rppd w=0.5u l=100u ; 52 kohm, about the 1/gm of XCTL at the slow_cold 0.5 mA rate
 XCTL ctl_drain vctrl ctl_src vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; an eighth of the old 32u, its extra Vsg takes the place of the drop on XRDEG near the stop
-XCEIL ctl_drain ceil_gate nstarve vss sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two XCR1 fingers, ceiling 153 MHz at tt and 151 MHz at ss -40 C
+XCEIL ctl_drain ceil_gate nstarve vss sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two XCR1 fingers, ceiling 156 MHz at tt and 155 MHz at ss -40 C
 XBYP ctl_drain nbias nstarve vss sg13_hv_nmos w=2u l=3.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; its size sets the ff 125 C ceiling
 XNDIO nstarve nstarve vss vss sg13_lv_nmos w=0.6u l=0.5u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two 0.3u/0.5u fingers, the NMOS mirror unit
-XOFF ctl_src nbias vss vss sg13_hv_nmos w=2u l=4.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.26 uA at tt, a few nA at ss -40 C, twice the old width for the shorter XRDEG
+XOFF ctl_src nbias vss vss sg13_hv_nmos w=2u l=4.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.28 uA at tt, a few nA at ss -40 C, twice the old width for the shorter XRDEG
 XNOFF nstarve en_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds the NMOS starve gates low with en low
 XPMIR pstarve nstarve vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one finger of XNDIO, half the control current
 XPDIO pstarve pstarve vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one 0.3u/0.5u finger, the PMOS mirror unit
