@@ -236,7 +236,7 @@ VCO
         - 0.78 MHz, 79.1 deg, 0.30 us
         - 1.88 MHz, 82.0 deg, 0.30 us
 
-   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 2.2 mV at slow_cold and 1.1 mV at fast_hot (loop_dc bench, schematic, runs build/gain-loop_dc-sc and gain-loop_dc-fh), against the 7.2 and 6.1 mV of the loop section, because the 0.1 mA point now sits 33 mV lower (0.733 V against 0.766 V in run build/before-slow_cold) and the clamp draws less there. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path. The tt run is open. MCNOTE
+   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 5.5, 2.2 and 1.1 mV at tt, slow_cold and fast_hot (loop_dc bench, schematic, runs build/gain-loop_dc-CORNER with sc and fh for the last two), against 7.4, 7.2 and 6.1 mV in the loop section, because the 0.1 mA points now sit lower (0.733 V against 0.766 V at slow_cold, run build/before-slow_cold) and the clamp draws less there. tt keeps the least room under the 6 mV row. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path. MCNOTE
 
 Soft start
    The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. With the 1u/4u OTA pair of the loop rework the tap carries 0.41 pF instead of 0.55 pF, and the target reaches 1 % at 1.37, 1.49 and 1.46 us (soft_start bench, schematic, runs build/final6/soft_start-CORNER); the idle run has not been read with it. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.
