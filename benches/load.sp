@@ -7,13 +7,12 @@ Geldub load: 0.5 mA steady state at trim code 8
 .include sink.sp
 Iload_ref 0 sink_ref pwl(0 0 20n 0.5m)
 
-* The output reaches its target about 1.5 us after en. The loop's slow tail then
-* needs 2 us more at tt before the output moves by under 2 mV/us. The run lasts
-* 4.5 us and its last 0.5 us is measured. At slow devices and 125 C the output
-* still moves by 3.4 mV/us at 6 us (run build/s25/s26-Zsc125), so a longer run
-* would not settle it within the CI budget either.
+* The output reaches its target about 1.5 us after en, and the last 0.5 us of
+* the run is measured. Slow devices at 125 C settle last, so the output_slow_hot
+* row runs this deck with a longer t_stop.
 * Tolerances and the 100 ps step cap as in fixture.sp.
-.tran 1n 4.5u 0 100p uic
+.param t_stop=4.5u
+.tran 1n {t_stop} 0 100p uic
 
 .control
 set num_threads=1

@@ -397,6 +397,7 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, help="start of the measured window, s")
     parser.add_argument("--last", type=float, help="length of the measured window at the end of the run, s")
     parser.add_argument("--step", type=float, help="time of the load step, or of the load's return in restep, s")
+    parser.add_argument("--settled", type=float, default=1e-6, help="span before the step that must not drift, s")
     parser.add_argument("--target", type=float, default=1.96, help="start-up target, V")
     parser.add_argument("--switches", default="", help="comma-separated switch-current columns")
     parser.add_argument("--tops", default="", help="comma-separated top-plate columns")
@@ -425,7 +426,7 @@ def main(argv=None):
         elif args.bench == "step":
             if args.step is None:
                 raise MeasureError("step needs --step")
-            figures = step_figures(read(["vout", "marker"]), args.step)
+            figures = step_figures(read(["vout", "marker"]), args.step, settled_span=args.settled)
         elif args.bench == "ramp":
             if not tops:
                 raise MeasureError("ramp needs --tops")

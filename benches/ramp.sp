@@ -30,7 +30,7 @@ save v(vout) v(vin) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
 option reltol=1e-3 chgtol=1e-15
 * Tolerances and the 100 ps step cap as in fixture.sp.
-tran 1n 15u 0 100p uic
+tran 1n 14u 0 100p uic
 rusage all
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)

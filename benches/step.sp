@@ -4,8 +4,9 @@ Geldub step: load from 0.1 to 0.5 mA in 100 ns, once the 0.1 mA output has settl
 
 * Load: the mirror sink at 0.1 mA from power-up, stepped to 0.5 mA at t_step
 * At 0.1 mA the output still drifts by about 2.7 mV/us from 2.5 to 3.5 us at tt
-* (run build/m1/step-tt), and the measurement refuses a step whose last
-* microsecond before it moves by more than 2 mV/us, so the step comes at 4 us.
+* (run build/m1/step-tt), so the step comes at 4 us. The measurement refuses a
+* step whose last 1.5 us before it moves by more than 2 mV/us, a span that holds
+* three cell periods at the 0.1 mA rate of fast_hot.
 * The run ends 6 us after the step, the end of the ringing window.
 .param t_step=4u
 .include sink.sp

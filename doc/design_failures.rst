@@ -119,6 +119,9 @@ Slow tail after the start-up
 Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
 
+Heavy-load gm boost in the OTA
+   The plant's gain falls about tenfold from 0.1 to 0.5 mA at slow_cold, so with one gm the crossover there sits far below the 0.3 MHz aimed at. A PMOS on vdd with its gate on vctrl, mirrored four to one into the OTA's tail, raised gm from 15 to 37 uS where vctrl is low, and the loop model gave 0.54 MHz at slow_cold and 0.5 mA with 51.4 degrees at worst (model/loop.py with the figures of runs build/final6/comp-CORNER and build/final/ota_ac-CORNER). It made the OTA eight transistors where the specification asks for a five-transistor OTA, drew up to 44 uA while vctrl sat low at start-up, and its mirror's delay read as negative capacitance on vctrl. It was taken out before any whole-circuit run. Without it the model gives about 0.15 MHz there, and the extra gain is sought in a VCO gain that rises with its rate.
+
 Start-up into a constant 0.5 mA at slow_cold
    Started with the 0.5 mA sink of the load bench already drawing, the doubler does not start at slow_cold (schematic, load run at slow_cold with chgtol 1e-14, run build/s25/s26-Ksc). While en is low the precharge holds the output at 1.04 V against the sink. When the pump starts at 0.75 us the output falls instead of rising: to 0.53 V at 1.0 us and under 0 V at 1.15 us, and it ends at -1.45 V with vctrl at 0 V and the VCO at its ceiling (74 plate edges in 0.5 us, against 14 at tt). The top plates stay near 0.5 V instead of vin. The charge switch's boosted gate never reaches its working levels: in the first cycles gn_a0 swings between 0.03 and 0.36 V while its plate is high and reaches only 1.22 V, 0.08 V above vin, while its top plate charges, so the top plate rises from -0.1 to only 0.33 V in 43 ns. The boost node sits at 0.98 V, under vin, when the pump starts, and only the cross-coupled clamp devices lift its low level towards vin, each while the other side's boost is high. Their kick comes from vout, about 1.0 V here, and at -40 C it barely clears the thick-oxide NMOS threshold, so the boost does not build up, the pump delivers less than the sink takes, and the output and the kick fall together. With a resistive load the ramp run starts at slow_cold (4 kOhm, 1.96 V crossed at 12.6 us in the CI run on commit 059e709), and with the old VCO the same load run reached 1.9895 V at 4.5 us (CI run on commit 9a1cb2f); what tipped it since has not been found. With the VCO at its ceiling the run costs about three times as much as at tt; the load run at slow_cold that its CI budget ended on commit 059e709 progressed as slowly, but whether it had collapsed was not read. The cause was the floating boost nodes and the vout-fed kick, and both are fixed in the switch cell (switch cell, boost nodes floated while en was low). The load run at slow_cold has not been repeated with the fix.
 

@@ -133,7 +133,7 @@ OTA and compensation
 
    The pair is 1u/4u. The old 2u/16u pair put half a picofarad of gate on the tail node against 2 gm, and that node, not the mirror, set the OTA's phase: the short-circuit gm lagged 7 degrees at 1 MHz, a single pole near 7 MHz (6.2 to 8.3 MHz over corners, from its phase at 2 MHz). The short pair brings that pole to 15 MHz or more, runs near weak inversion at the same 1.5 uA a side, so gm rises from 10.6 to 14 to 16 uS there, and takes an eighth of the old gate area off the tap (ota_ac bench, runs build/base/ota_ac2-CORNER and build/final/ota_ac-CORNER). The output still reaches down to 0.18 to 0.33 V (ota_dc bench, runs build/final/ota_dc-CORNER).
 
-   A PMOS on vdd with its gate on vctrl (2u/1u), mirrored four to one into the tail, raises gm where vctrl is low, that is where the VCO must run fast. The plant's gain falls about tenfold from 0.1 mA to 0.5 mA at slow_cold, where the pump has the least headroom, and that is where vctrl is lowest (0.56 V). gm there is 37 uS against 14.5 to 15.6 uS at the 0.1 mA points, which the boost barely reaches. The OTA then draws about 16, 6 and 11 uA at 0.5 mA at slow_cold, tt and fast_hot, against 2 to 3.5 uA before, 1 to 2 % of the output power, and up to 44 uA while vctrl sits low during start-up (ota_ac bench, ota_ua_at_*). It answers vctrl through the mirror's delay as well, so where it is on, the comp bench reads the vctrl node as low as -0.23 pF at 1 MHz, against 0.16 to 0.20 pF with the old OTA (runs build/final6/comp-CORNER and build/base/comp2-CORNER); the model takes that as zero, which leaves out a little lead. A 1 MOhm, 0.8 pF filter on its gate removed that, but with it the loop_dc bench lost its operating point at slow_cold, so it was left out. At balance both sides share the added current, so the boost only scales gm.
+   The OTA stays at five transistors, so its gm is the 14 to 16 uS of the pair near weak inversion at every operating point. A heavy-load boost of the tail was tried and taken out again (design failures, heavy-load gm boost in the OTA). The gain the loop lacks at slow_cold and 0.5 mA has to come from the VCO (loop model, below).
 
    vfb - vref at the 0.1 mA rate is 7.4, 7.2 and 6.1 mV at tt, slow_cold and fast_hot, against 9.0, 8.6 and 7.2 mV with the old pair (loop_dc bench, schematic, runs build/final6/loop_dc-CORNER and build/base/loop_dc-CORNER); most of what is left is the VCO clamp's current over gm.
 
@@ -236,7 +236,7 @@ VCO
         - 0.78 MHz, 79.1 deg, 0.30 us
         - 1.88 MHz, 82.0 deg, 0.30 us
 
-   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 5.5, 2.2 and 1.1 mV at tt, slow_cold and fast_hot (loop_dc bench, schematic, runs build/gain-loop_dc-CORNER with sc and fh for the last two), against 7.4, 7.2 and 6.1 mV in the loop section, because the 0.1 mA points now sit lower (0.733 V against 0.766 V at slow_cold, run build/before-slow_cold) and the clamp draws less there. tt keeps the least room under the 6 mV row. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path. MCNOTE
+   With the 200 kOhm resistor the same model gave 0.150 MHz and a 1.22 us tail at slow_cold and 0.5 mA and 51.2 degrees at fast_hot and 0.1 mA (the comparison figures in build/explore/figures_before.toml, whose fast_hot rate curve is still the uncapped VCO of build/base/vco-fast_hot). The gain near the fast_hot stop hardly moved (6.4 MHz 20 mV below it, against 6.36 MHz), which is why the margin there holds. In the model a 4.8 pF capacitor would cut the longest tail to 0.57 us but leaves only 46.3 degrees at fast_hot and 0.1 mA, so the compensation stays as it is. vfb - vref at the 0.1 mA rate is 5.5, 2.2 and 1.1 mV at tt, slow_cold and fast_hot (loop_dc bench, schematic, runs build/gain-loop_dc-CORNER with sc and fh for the last two), against 7.4, 7.2 and 6.1 mV in the loop section, because the 0.1 mA points now sit lower (0.733 V against 0.766 V at slow_cold, run build/before-slow_cold) and the clamp draws less there. tt keeps the least room under the 6 mV row. With the old resistor the same bench at slow_cold lost its DC sweep with a singular node in the floating control branch (run build/before-slow_cold), and XOFF on ctl_src now gives that branch its DC path.
 
 Soft start
    The soft start acts on the target, not on the VCO. A long PMOS (0.25/10 um) feeds current from vdd into the divider tap, its gate on a 0.29 pF ramp that is held at vss while en is low and charged by a 0.15/20 um PMOS once en rises. At en the 0.57 to 0.84 uA through the upper string puts the target near vin, so the loop starts with the output already where it wants it. As the ramp rises at about 0.85 V/us the current falls with the square of the PMOS overdrive, so the target rises steeply at first and flattens towards its end. The ramp rate hardly moves over corners, because the long charger loses as much to mobility when hot as it gains from its lower threshold. Once the ramp passes vdd less a threshold the source is off, and its leakage moves the output by under 0.1 mV even at fast_hot. The tap's capacitance (the feedforward capacitor and the gates on vfb) holds the last of the lift for 0.25 to 0.42 us, so the target reaches 1 % of its final value 1.57 us after en at tt, 1.77 us at slow_cold and 1.55 us at fast_hot (soft_start bench, schematic, clean-clone CI run on commit 059e709), later than the 1.5 us of the project's row. With the 1u/4u OTA pair of the loop rework the tap carries 0.41 pF instead of 0.55 pF, and the target reaches 1 % at 1.37, 1.49 and 1.46 us (soft_start bench, schematic, runs build/final6/soft_start-CORNER); the idle run has not been read with it. A faster end of the target is no cure at no load, where the pump slews the output at about 0.8 V/us even near the VCO's stop and the output overshoots by what the target gains while the loop catches up (design failures). The loop regulates the output along the rising target at every load, which is what the no-load start-up needs: there the old floor under vctrl let the output run to 2.32 V.

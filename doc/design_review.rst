@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, S1 to S6 from the review of the first soft-start change, C1 to C6 from the review of the landed first cut, and V1 to V7 from the review of the changes that answered it (the latch-ring phase generator, the divided VCO, the soft start of the target and the divider's feedforward capacitor); for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
+The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, S1 to S6 from the review of the first soft-start change, C1 to C6 from the review of the landed first cut, and V1 to V7 from the review of the changes that answered it (the latch-ring phase generator, the divided VCO, the soft start of the target and the divider's feedforward capacitor), DR11 to DR14 from a review of the landed circuit with one-cell start-up slices, and K1 to K4 from the review of the plan that answered them (boost nodes held at vin, a kick with its full swing from the first cycle, a capped VCO ceiling); for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,43 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - minor
      - None needed: the precharge switch holds vout within 0.3 V of vin while en is low, and the count only covers the first packets.
      - precharge bench; ramp, restep and en_toggle top-plate rows.
+   * - DR11
+     - At slow_cold, one cell at 40 MHz into a quarter of the 0.5 mA load, the boost nodes floated near 0 V while en was low, and the kick, driven from vout (about 1 V then), lifted them only to 1.17 V, so vout collapsed to -1.45 V. Held at vin the slice started at 40 MHz but not at the 74 MHz ceiling, and slow devices at 1.14 V and 125 C collapsed at 40 MHz.
+     - serious
+     - Each boost node is held at vin by a weak PMOS whose gate is its own kick, so it is held while en is low and through the precharge count. The kick driver of each side runs from the other side's top plate, which sits near 2 vin while this side charges, so the kick has its full swing from the first packet whatever vout is. The load bench draws 0.5 mA from power-up through a kit MOS mirror that holds its current down to about 0.3 V.
+     - startup_slice_output row (one cell at the 160 MHz clk ceiling from power-up, slow_cold at -40 and 125 C); load bench at every corner and output_slow_hot.
+   * - DR12
+     - From block figures, at slow_cold and 0.5 mA the loop never reached its zero (crossover about 0.26 MHz and a tail of 0.6 to 1.45 us), and at fast_hot and 0.1 mA the plant pole (0.13 MHz) sat below a zero that falls when hot (0.81 MHz), about 39 degrees.
+     - serious
+     - The zero resistor is rppd (45 kOhm, 41 to 49 kOhm over the corners) with 6.0 pF, designed on the plant over the DR8 grid in model/loop.py, and the loop grid is in the design note. The crossover at slow_cold and 0.5 mA is still short of 0.3 MHz with the five-transistor OTA (design note, loop model).
+     - Loop grid in the design note (model/loop.py from block runs named in model/figures.toml); step bench at every corner; phase_margin row once the model bench runs (open list).
+   * - DR13
+     - The step bench stepped the load at 2 us, before the start-up had settled, and took ringing as a spread that a slow tail fills.
+     - serious
+     - The load steps at 4 us from a 0.1 mA output that the measurement refuses if it moves by more than 2 mV/us over the microsecond before the step. Ringing is the spread about the best exponential or straight tail fitted 4 to 6 us after the step.
+     - tests/test_measure.py (slow tail without ringing in both directions, ringing on a tail, a moving pre-step output refused); step bench at every corner.
+   * - DR14
+     - The VCO ceiling was 424, 292 and 209 MHz at tt, slow_cold and fast_hot, three to five times the need, and switch timing was never run at the ceiling with vout near vin.
+     - serious
+     - A saturating NMOS in the control branch, set by a replica, caps the clk at 147 to 153 MHz at every corner and at ss, 1.14 V, 125 C. That is 1.2 to 1.5 times the 0.5 mA rate of slow devices (103 MHz at -40 C, 122 MHz at 125 C), since the plan's 110 MHz would leave the 125 C crossing short. The switch_timing bench runs at a 160 MHz clk with vout held at 2.0 V and at vin.
+     - vco_ceiling row (vco bench at every corner); the eight switch_timing margin rows, both cases.
+   * - K1
+     - In the plan's answer to DR11 the kick drivers ran from a separate kick rail. Their level shifters would have to switch from that rail while it is still near vin at start-up, which the plan did not show.
+     - serious
+     - No separate rail. Each kick driver's pull-ups run from the other side's top plate, which is high exactly while its own side charges, and its pull-down is driven at vdd level, so the kick is held low while the top plates are still near ground.
+     - startup_slice_output row; switch_charge bench (hv_stress_v) at every corner.
+   * - K2
+     - A kick rail made by cross-coupled rectifiers from the top plates conducts both ways and follows the delivering plate (2.00 to 2.12 V at ss, -40 C in the reviewer's slice), so its level is not a fixed supply.
+     - minor
+     - No rectified rail is built (K1). The kick follows the other top plate directly, and the boost capacitor (0.22 pF) lifts gn by about 0.85 of that swing.
+     - switch_charge bench (charge_switch_settling at slow_cold, hv_stress_v at every corner).
+   * - K3
+     - A hold PMOS from vin to the boost node, with its gate at the kick, sees gn minus the kick while the kick is high and leaks at ff and 125 C.
+     - minor
+     - The hold is a minimum-width long device (0.3/2 um) with its bulk on gn, so its leakage only lowers gn towards the kick plus a threshold.
+     - switch_charge bench at fast_hot (cell current and top plate at the end of its charge phase).
+   * - K4
+     - The plan quoted the slow_cold need as 21 MHz a cell in one place and 40 MHz in another, so the ceiling it derived was not consistent.
+     - minor
+     - The need comes from one bench: one switch cell and its plate driver giving a quarter of 0.5 mA into a held 2.0 V, swept over its period (copies of the switch_charge deck, schematic, runs build/need_new/need_CORNER). With the cell as built that is about 58, 103, 122 and 32 MHz of clk at tt, slow_cold, ss at 1.14 V and 125 C, and fast_hot. The cap follows from the largest of these.
+     - vco_ceiling row; design note, VCO.
