@@ -3,12 +3,12 @@ Geldub step: load from 0.1 to 0.5 mA in 100 ns, once the 0.1 mA output has settl
 .include fixture.sp
 
 * Load: the mirror sink at 0.1 mA from power-up, stepped to 0.5 mA at t_step
-* At 0.1 mA the output still drifts by about 2.7 mV/us from 2.5 to 3.5 us at tt
-* (run build/m1/step-tt), so the step comes at 4 us. The measurement refuses a
-* step whose last 1.5 us before it moves by more than 2 mV/us, a span that holds
-* three cell periods at the 0.1 mA rate of fast_hot.
-* The run ends 6 us after the step, the end of the ringing window.
-.param t_step=4u
+* The measurement refuses a step whose last 1.5 us before it moves by more than
+* 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot.
+* There the start-up overshoot still fades until about 3 us (clean-clone CI run
+* on commit 9089be8), so the step comes at 4.5 us. The run ends 6 us after the
+* step, the end of the ringing window.
+.param t_step=4.5u
 .include sink.sp
 Iload_ref 0 sink_ref pwl(0 0 20n 0.1m {t_step} 0.1m {t_step+100n} 0.5m)
 
@@ -16,7 +16,7 @@ Iload_ref 0 sink_ref pwl(0 0 20n 0.1m {t_step} 0.1m {t_step+100n} 0.5m)
 set num_threads=1
 save v(vout) v(vin) i(vprobe) v(xdut.plate_a0) v(xdut.top_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 option reltol=1e-3 chgtol=1e-15
-tran 1n 10u 0 100p uic
+tran 1n 10.5u 0 100p uic
 rusage all
 let iout = i(vprobe)
 let marker = v(xdut.plate_a0)

@@ -74,6 +74,9 @@ Cliff check lost its reference at fast_hot
 Two delay cells a slice
    Cutting each slice's non-overlap delay from three kit delay cells to two left 0.76 ns between a switch command going off and its plate moving at fast_hot, where the delay cells are fastest, under the 0.8 ns the phase_gen bench asks. Every slice keeps three. The en delay likewise keeps three: with two, the commands were off only 0.60 ns before the plates dropped at tt.
 
+Non-overlap delay moved into the plate driver
+   Each chain now has one kit delay cell, and the plate driver's first stage (NMOS 0.3/2.5 um, PMOS 0.6/1.5 um) carries the rest of the non-overlap delay, which saves 15 delay cells a phase generator and 19 % of the CPU time of a pump slice at tt (314 against 389 s for 1.3 us at a 56 MHz clk, runs build/speed/slice_new and slice_base). The slower plate edge costs a little current at the VCO's ceiling. At slow devices, 1.14 V and 125 C the one-cell start-up slice at 40 MHz a cell ends at 1.993 V, where it gave 2.021 V with the old driver (startup_slice bench, runs build/b1/startup_slice-slow_cold and build/slice_new_sc), under the 2.0 V of its row. That clock is above the VCO's ceiling at that point (152 MHz), and in the whole circuit the output_slow_hot run answers whether the pump still carries 0.5 mA there. The row stays open.
+
 Phase latches without reset
    Replacing the falling-edge latches by the kit latch without reset (four transistors fewer) shortened the precharge count to three clk edges: a latch released while clk was high took its first value at once. The latches keep their reset.
 
@@ -118,6 +121,12 @@ Slow tail after the start-up
 
 Soft start target slowed by the feedforward capacitor
    The soft start was sized before the 0.2 pF feedforward capacitor went across the divider. The lift left on vfb when the source turns off then decayed with a time constant of 0.42 us at slow_cold (soft_start run with a 0.25 pF ramp capacitor, schematic, run build/lead/ss/12.5-slow_cold), and the target reached 1 % of its final value 1.60 us after en at tt, 1.87 us at slow_cold and 1.55 us at fast_hot (clean-clone CI run on commit 9a1cb2f), against the 1.5 us of the project's row. A faster ramp hardly helped: with a 0.25 pF ramp capacitor slow_cold still took 1.78 us. Two more attempts failed. A source switched off sharply cannot settle slow_cold in time, because the lift at 250 ns is already 212 mV and the tap holds it with 0.4 us. A fixed kick of charge out of the tap, timed by a weak NMOS sink, overshot tt and fast_hot by up to 35 mV while slow_cold stayed short. A third attempt met the row and was taken back. It pulls the held charge out of the tap through an 84 fF capacitor, timed by a copy of the source into a resistor and ended sharply by two cross-coupled weak devices, and the target settled 1.21 to 1.23 us after en at every corner (soft_start bench, schematic, runs build/soft5/final_CORNER). But its end was steeper (0.87 V/us at tt, against 0.63), and at no load the pump slews the output at about 0.8 V/us even near the VCO's stop, so the output ran on to 2.124 V (+6.2 %) and the idle measurement refused it as out of regulation (idle bench at tt with the repaired VCO and the new OTA, schematic, run build/s25/r2-idle-tt). With the old soft start the same circuit peaks at 2.051 V and reads 7.6 uA (run build/s25/r2-idle-oldss). The row stays open. A fix must end the target both early and gently, or first cut the output's overshoot at no load (light-load offset of the loop, below).
+
+Slow heavy-load tail with the old VCO gain
+   With the five-transistor OTA and the VCO's old 200 kOhm degeneration, the load runs at slow_cold were still rising at their end: 1.981 V at 4.25 us, moving by 9.9 mV/us, at -40 C, and 1.969 V, moving by 11 mV/us, at 125 C, with vctrl falling by only about 30 mV/us (schematic, runs build/r1/load-slow_cold and build/r1/load-sh). The loop model had put the crossover there at 0.15 MHz. The VCO's gain now rises with its rate, which lifts that crossover to 0.44 MHz (design note, loop model), and the output_slow_hot run is 6 us long.
+
+Step refused at fast_hot for too few periods
+   At fast_hot and 0.1 mA the cell rate is about 2 MHz, so the microsecond before the step held fewer than three cell periods and the step measurement refused the run (run build/r1/step-fast_hot). The span before the step is now 1.5 us. In that run the 0.1 mA output also still fell by about 11 mV/us from 3 to 4 us (2.014 to 2.008 V), so the step's pre-step check may refuse it for drift as well.
 
 Heavy-load gm boost in the OTA
    The plant's gain falls about tenfold from 0.1 to 0.5 mA at slow_cold, so with one gm the crossover there sits far below the 0.3 MHz aimed at. A PMOS on vdd with its gate on vctrl, mirrored four to one into the OTA's tail, raised gm from 15 to 37 uS where vctrl is low, and the loop model gave 0.54 MHz at slow_cold and 0.5 mA with 51.4 degrees at worst (model/loop.py with the figures of runs build/final6/comp-CORNER and build/final/ota_ac-CORNER). It made the OTA eight transistors where the specification asks for a five-transistor OTA, drew up to 44 uA while vctrl sat low at start-up, and its mirror's delay read as negative capacitance on vctrl. It was taken out before any whole-circuit run. Without it the model gives about 0.15 MHz there, and the extra gain is sought in a VCO gain that rises with its rate.

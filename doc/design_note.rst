@@ -67,7 +67,7 @@ Output switch and its gate drive
    The output PMOS is 20 um wide (340 ohm at slow_cold). Its command is the undelayed phase AND the bottom plate sensed at the cap-driver output, so it turns on only after its plate has risen and off before it falls. The switch_timing bench runs the phase generator and one full cell at a 200 MHz clock and prints both edge margins: at least 0.78 ns on the output switch and 0.69 ns on the charge switch, at fast_hot (switch_timing rows, met at every corner). The level shifters and the bulk switch run from the well node, which carries a 0.7 pF reservoir, more than ten times the switch gate and its shifter. The well follows the top plate while the switch conducts and vout while it is off, switched by the gate shifter itself.
 
 Cap drivers
-   The plate drivers are tapered inverter chains on vin. The last stage is only sized to be small beside the switch that it works against (60 ohm NMOS, 100 ohm PMOS at slow and hot), so the plate settles inside its phase without spending power on fast edges. The cap_driver bench gives 0.69 to 1.08 pJ a cycle beyond C vin^2.
+   The plate drivers are tapered inverter chains on vin. The last stage is only sized to be small beside the switch that it works against (60 ohm NMOS, 100 ohm PMOS at slow and hot), so the plate settles inside its phase without spending power on fast edges. The cap_driver bench gives 0.69 to 1.08 pJ a cycle beyond C vin^2. The first stage is long (NMOS 0.3/2.5 um, PMOS 0.6/1.5 um) and slow on purpose: its slow PMOS holds the plate high a little longer, so the output switch turns off before its plate falls, and its slow NMOS holds the plate low, so the charge switch turns off before its plate rises. It carries the non-overlap delay that two more kit delay cells a slice gave before, with fewer gates switching at every packet (design failures, non-overlap delay moved into the plate driver).
 
 Precharge
    A 160 um sg13_hv PMOS connects vin to vout while en is low and for four rising clk edges after it rises (the done flop of the phase generator), so vout is within 0.3 V of vin before the first packet. Its well is switched to the higher of vin and vout and held to vout by a weak device while off (precharge bench: 109 ohm at tt, 177 ohm at slow_cold).
@@ -143,38 +143,62 @@ Loop model
    .. list-table:: Loop at each corner and load, model (crossover MHz, phase margin degrees, tail us)
       :header-rows: 1
 
-      * - Load
-        - tt before
-        - tt now
-        - slow_cold before
-        - slow_cold now
-        - fast_hot before
-        - fast_hot now
-      * - 0.1 mA
+      * - Corner
+        - Load
+        - First cut
+        - New compensation, old VCO gain
+        - Now
+      * - tt
+        - 0.1 mA
         - 1.76, 45.4, 0.34
-        - 1.70, 60.2, 0.25
-        - 0.90, 73.5, 0.32
-        - 0.65, 75.8, 0.30
-        - 0.98, 34.4, 0.35
-        - 1.29, 51.4, 0.23
-      * - 0.3 mA
+        - 1.33, 61.7, 0.25
+        - 1.73, 59.7, 0.25
+      * - tt
+        - 0.3 mA
         - 1.27, 79.2, 0.43
-        - 1.29, 91.2, 0.36
-        - 0.58, 111.6, 0.78
-        - 0.67, 110.0, 0.56
-        - 0.45, 67.5, 0.43
-        - 0.62, 80.7, 0.34
-      * - 0.5 mA
+        - 1.06, 91.2, 0.37
+        - 1.46, 87.4, 0.35
+      * - tt
+        - 0.5 mA
         - 0.84, 103.5, 0.56
-        - 1.16, 109.1, 0.47
+        - 0.62, 110.9, 0.56
+        - 1.01, 108.7, 0.49
+      * - slow_cold
+        - 0.1 mA
+        - 0.90, 73.5, 0.32
+        - 0.48, 77.3, 0.37
+        - 1.00, 73.6, 0.32
+      * - slow_cold
+        - 0.3 mA
+        - 0.58, 111.6, 0.78
+        - 0.33, 106.1, 0.73
+        - 0.97, 105.5, 0.50
+      * - slow_cold
+        - 0.5 mA
         - 0.19, 113.5, 1.18
-        - 0.54, 121.8, 0.64
+        - 0.15, 106.0, 1.22
+        - 0.44, 116.5, 0.70
+      * - fast_hot
+        - 0.1 mA
+        - 0.98, 34.4, 0.35
+        - 1.15, 51.2, 0.25
+        - 1.23, 51.8, 0.24
+      * - fast_hot
+        - 0.3 mA
+        - 0.45, 67.5, 0.43
+        - 0.46, 80.2, 0.40
+        - 0.78, 79.1, 0.30
+      * - fast_hot
+        - 0.5 mA
         - 0.60, 79.9, 0.26
-        - 1.15, 93.0, 0.33
+        - 0.65, 94.5, 0.39
+        - 1.88, 82.0, 0.30
 
-   "Before" is the landed circuit (model/figures_before.toml): rhigh 97 kOhm (this note had said 78; the comp bench reads 97, 142 and 58 kOhm at tt, slow_cold and fast_hot), 3.76 pF and the 2u/16u pair. The tight point is fast_hot at 0.1 mA: the pump is an integrator above its 0.15 MHz pole, the packets come every 84 ns, so half a packet costs 19 degrees at the 1.29 MHz crossover, and K_vco there is 316 MHz/V, the slope from the point 20 mV below the stop to the stop. The zero must sit near 0.6 MHz at that corner. An rhigh resistor of 45 kOhm at tt would fall to 27 kOhm when hot and put it at 0.9 MHz; rppd keeps it at 0.58 to 0.60 MHz over the corners. With the old OTA no resistor and capacitor met both ends (design failures, slow tail after the start-up). At slow_cold and 0.5 mA the pump and VCO are a flat gain of 0.95 up to 1.9 MHz, so the crossover there is the integrator's, gm over Cc, which the boost raises. The tail there is the closed-loop pole below the zero, Cc (Rz + 1 / (0.4 gm P0)), 0.64 us; with 50 degrees kept at fast_hot it does not reach 0.5 us (7.0 pF gave 54.8 degrees and 0.74 us, 5.5 pF with 50 kOhm 50.3 degrees and 0.61 us). The model's controller, gm and the vctrl node, was checked against an AC run of the OTA, the compensation and the running VCO at fast_hot 1.109 V, tt 0.9 V and slow_cold 0.56 V: from 0.5 to 1.5 MHz the model lags the run by 1 to 7 degrees, and its gain is 8 and 17 % high at fast_hot and tt, where the margin is tight, and 5 % low at slow_cold, where the crossover is, each on the safe side (hand runs, build/explore/ctl2_CORNER.sp).
+   The first cut is model/figures_before.toml: rhigh of 97 kOhm at tt (142 and 58 kOhm at slow_cold and fast_hot), 3.76 pF and the 2u/16u pair. The middle column has the present OTA and compensation with the VCO's old 200 kOhm degeneration (figures of runs build/before-CORNER and build/before-comp-CORNER, kept in build/explore/figures_before.toml), and "now" is model/figures.toml with the 52 kOhm degeneration (runs build/gain-vco-CORNER, gain-loop_dc-CORNER and gain-comp-CORNER).
 
-   How the result depends on K_vco, point by point: scaling every K_vco by 0.8 and 1.25 gives a worst margin of 53.1 and 47.9 degrees and a crossover at slow_cold and 0.5 mA of 0.37 and 0.86 MHz. The margin at fast_hot and 0.1 mA reaches 45 degrees at 1.43 times its 316 MHz/V (452 MHz/V) and at tt and 0.1 mA at 1.86 times 585 MHz/V; the crossover at slow_cold and 0.5 mA falls to 0.3 MHz at 0.69 times 423 MHz/V (292 MHz/V). The other points keep over 74 degrees from 0.5 to 3 times their K_vco. A new VCO needs its vco run in model/figures.toml and `python3 model/loop.py`.
+   The tight point for the margin is fast_hot at 0.1 mA. The pump is an integrator above its 0.15 MHz pole there, the packets come every 84 ns, so half a packet costs 19 degrees at the 1.23 MHz crossover, and K_vco is 333 MHz/V, the slope from the point 20 mV below the stop to the stop. The zero must sit near 0.6 MHz at that corner. An rhigh resistor of 45 kOhm at tt would fall to 27 kOhm when hot and move it to 0.9 MHz, so the resistor is rppd, which keeps the zero at 0.58 to 0.60 MHz over the corners. The tight point for the crossover is slow_cold at 0.5 mA, where the pump and VCO are a flat gain up to about 1.9 MHz and the crossover is the integrator's, 0.4 gm K P0 over Cc. With the five-transistor OTA gm is 13 to 15 uS everywhere, so the plant gain has to be held up by the VCO. The VCO's gain now rises with its rate (983 MHz/V at the slow_cold 0.5 mA rate, 333 MHz/V near the fast_hot stop), which lifts the crossover there from 0.15 to 0.44 MHz and the slowest tail from 1.22 to 0.70 us with the same margin at fast_hot. Less capacitance would shorten the tail further but costs margin: 4.8 pF gives a 0.57 us tail and 46.3 degrees at fast_hot and 0.1 mA.
+
+   How the result depends on K_vco: scaling every K_vco by 0.8 and 1.25 gives a worst margin of 53.3 and 48.6 degrees, a crossover at slow_cold and 0.5 mA of 0.32 and 0.66 MHz, and a slowest tail of 0.80 and 0.62 us (`python3 model/loop.py --kvco-scale 0.8` and 1.25). A new VCO needs its vco run in model/figures.toml and `python3 model/loop.py`. The model's controller, gm and the vctrl node, was checked against an AC run of the OTA, the compensation and the running VCO for the loop of the first rework: from 0.5 to 1.5 MHz the model lagged the run by 1 to 7 degrees, and its gain was 5 to 17 % from the run (hand runs, build/explore/ctl2_CORNER.sp); that check has not been repeated for the present VCO.
 
 VCO
    A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 52 kOhm rppd degeneration resistor (XRDEG, 100 um) and a 4 um control PMOS (XCTL) in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias (XOFF), just above its threshold, draws about 2.3 uA through XRDEG at fast_hot and little elsewhere, which lowers the curve there by its drop and keeps the stop under the clamp, while the rate still falls softly to the stop at every corner. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
@@ -245,9 +269,9 @@ Divider feedforward
    The tap sees about 0.3 pF of OTA gate and selector junctions behind half a megohm, which delayed vfb by 140 ns at 1 MHz. A 0.2 pF cap_cmim from vout to vfb matches the resistive ratio, so the tap follows vout to a few MHz (11 ns of delay at 1 MHz, run build/lead/ff). It removes a pole near the loop's crossover and lets the loop see a start-up overshoot while it is still forming. With the 1u/4u OTA pair the tap carries 0.41 pF, the feedforward capacitor's 0.19 pF included, against 0.55 pF with the old pair (comp bench at tt, runs build/final6/comp-tt and build/base/comp2-tt), so vfb/vout rises from 0.39 to 0.48 between 0.6 and 0.8 MHz, a small lead that the loop model takes in; the old pair had left a small lag (0.35).
 
 Phase generator
-   The two 2-bit Johnson counters are a ring of four kit latches on one buffered clock (clk_b). The two latch types open on opposite clk edges, so each latch is the master of the next: rise0 and rise1 move on the rising clk edge and fall0 and fall1 on the falling one, and with the VCO's 50 % clk the eight plate edges sit half a clk period apart. Every latch, the done flop and the plate release hang on kit-cell outputs, so no clock pin sees a slow analog edge. After en rises, one flop (done) counts four rising clk edges with pre_on still high, and the plates start half a clk period after pre_on falls. When en falls, pre_on and go turn every command off at once and the plates drop three delay cells later, with en_late. Each slice has a three-cell delay for the bottom-plate non-overlap and the two gated output-switch commands. The block holds 428 transistors, against 684 in the first cut's two flop counters and five-flop precharge count.
+   The two 2-bit Johnson counters are a ring of four kit latches on one buffered clock (clk_b). The two latch types open on opposite clk edges, so each latch is the master of the next: rise0 and rise1 move on the rising clk edge and fall0 and fall1 on the falling one, and with the VCO's 50 % clk the eight plate edges sit half a clk period apart. Every latch, the done flop and the plate release hang on kit-cell outputs, so no clock pin sees a slow analog edge. After en rises, one flop (done) counts four rising clk edges with pre_on still high, and the plates start half a clk period after pre_on falls. When en falls, pre_on and go turn every command off at once and the plates drop one delay cell later, with en_late. Each slice has one kit delay cell for the bottom-plate non-overlap and the two gated output-switch commands, and the plate driver's long first stage adds the rest of the delay (cap drivers). The block holds 348 transistors, against 428 with three delay cells a chain and 684 in the first cut's two flop counters and five-flop precharge count.
 
-   On the phase_gen bench (64 MHz clk from the VCO's output cell, runs build/phase/pg_final_CORNER) the eight plate edges are within 0.64 degrees of even spacing at tt, 1.09 at slow_cold and 0.38 at fast_hot, and the commands go off at least 0.94 ns before the first plate drops after en falls. With two delay cells a slice the non-overlap margins fell under 0.8 ns at fast_hot, so every slice keeps three. The switch_timing bench gives 0.53 to 0.66 ns on the output switch's turn-off edge and 0.43 to 0.65 ns on the charge switch's, over the three corners (runs build/phase/st_a_CORNER).
+   The phase_gen bench clocks the block at 64 MHz from the VCO's output cell and drives real plate drivers into 12 pF plates. PHASEFIG
 
 Simulation
 ----------

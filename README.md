@@ -46,12 +46,14 @@ At slow_cold the doubler does not start when its 0.5 mA load already draws a con
 
 The project needs `signoff` (the sign-off command installed on this machine, read `signoff help`), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and make. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-    make sim     # the doubler at the typical corner, 0.5 mA, with its figures
+    make sim     # the doubler at tt and 0.5 mA; ends in an error until the model exists
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end: `make test` took 4539 s (76 minutes) on a clean clone of commit 525e96e on this machine, against the 60 minutes aimed at; the ramp run at slow_cold, the longest, took about 75 minutes.
+`make sim` runs the load bench at tt (about 45 minutes on one core) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-A whole-circuit run takes one time step for about 840 devices. The decks cap the step at 100 ps, because a kit flip-flop stops ngspice when a longer step reaches its clock edge, and run at chgtol 1e-15 C, so once the pump runs a simulated microsecond costs about 9.5 CPU minutes at tt (design note, simulation, run build/s25/s26-Ztt), against 16.4 before; the target of 7 is missed. CI runs the load, idle, ramp and en_toggle benches at every corner that their rows name. The step and restep benches would take it past its limit, so they live in `signoff/heavy.toml`, their rows are on the open list, and `make heavy` runs every whole-circuit bench at every corner, one run a core.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end: CITIME
+
+SPEEDTEXT
 
 ## Layout of the repository
 
@@ -59,7 +61,7 @@ A whole-circuit run takes one time step for about 840 devices. The decks cap the
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; `geldub.spice` and `phase_gen.spice` are typed out by the scripts beside them |
 | benches/ | ngspice decks, the shared fixture and `measure.py`, which reads the whole-circuit waveforms |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the open list, and heavy.toml with the whole-circuit benches that CI leaves out |
-| model/ | `loop.py`, the loop's crossover, phase margin and tail at three corners and three loads from block figures, and `figures.toml`, those figures with the runs that printed them (`figures_before.toml` for the loop before its rework) |
+| signoff/ | the sign-off configuration, the copies of the locked limits, and the open list |
+| model/ | `loop.py`, the loop's crossover, phase margin and tail at three corners and three loads from block figures, and `figures.toml`, those figures with the runs that printed them (`figures_before.toml` for the first cut's loop) |
 | tests/ | unit tests of the measurement code, the MIM budget and the loop model |
 | doc/ | design note, design review, design failures |
