@@ -15,8 +15,9 @@ spice/geldub.spice: spice/make_top.py
 	$(PYTHON) spice/make_top.py > $@
 
 # The doubler at typical, with its figures
+# Without --at the load bench would also run the 125 C crossing of its own row
 sim: top
-	$(SIGNOFF) sim signoff/geldub.toml load --corner tt
+	$(SIGNOFF) sim signoff/geldub.toml load --corner tt --at temp=27
 
 # Whole-circuit benches at every corner, one run a core, outside sign-off
 HEAVY ?= load idle step ramp restep en_toggle

@@ -109,7 +109,9 @@ Rsw_b3 top_b3 vtop 200
 set num_threads=1
 set fail = 0
 
-* cell rate at 0.5 mA, from the whole-circuit load runs, picked by the supply
+* cell rate at 0.5 mA, picked by the supply
+* The slow_cold rate is the need of one cell (design note, VCO). The old 40 MHz
+* lay above the capped ceiling, where the search cannot converge.
 * Values that outlive an analysis are kept in variables, because a vector
 * belongs to the plot of the analysis that made it.
 alterparam tpg = 1
@@ -125,8 +127,8 @@ set half = "$&half"
 set fcell = 16
 set vg = 0.79
 if vs < 1.17
-  set fcell = 40
-  set vg = 0.42
+  set fcell = 26
+  set vg = 0.63
 end
 if vs > 1.26
   set fcell = 8

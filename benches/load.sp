@@ -9,7 +9,8 @@ Iload_ref 0 sink_ref pwl(0 0 20n 0.5m)
 
 * The output reaches its target about 1.5 us after en, and the last 0.5 us of
 * the run is measured. At slow_cold the output still moved by 4.2 mV/us at
-* 4.5 us (clean-clone CI run on commit 9089be8), so the run lasts 6 us.
+* 4.5 us (clean-clone CI run on commit 9089be8), so the run lasts 6 us. Slow
+* devices at 125 C settle last, and the output_slow_hot row sets t_stop to 7 us.
 * Tolerances and the 100 ps step cap as in fixture.sp.
 .param t_stop=6u
 .tran 1n {t_stop} 0 100p uic

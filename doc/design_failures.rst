@@ -201,3 +201,9 @@ en_toggle reference taken while the output rose
 
 Loop DC bench singular
    A 1 uA source into the flying-capacitor sample left the DC sweep without a solution, so the loop_dc bench printed no offset. The capacitance is now measured with a voltage ramp.
+
+Interleave target above the capped ceiling
+   The interleave bench searched for the slow_cold 0.5 mA rate at 40 MHz a cell (160 MHz of clk), a figure from the first cut's load runs. With the ceiling capped at 154.6 MHz the secant search saw no change of rate between its first two points, stepped vctrl to -4.4 V and ran on until its budget ended (clean-clone CI run on commit 9089be8). The bench now takes 26 MHz a cell there, the need of one cell at slow_cold (design note, VCO).
+
+Run lengths after the first clean-clone run
+   In the clean-clone CI run on commit 9089be8 three whole-circuit figures were refused by their own drift checks: the load run at slow_cold still moved by 4.2 mV/us at 4.5 us, slow devices at 125 C by 2.06 mV/us at 6 us, and the 0.1 mA output before the step moved by -2.7, +5.4 and -5.6 mV/us at tt, slow_cold and fast_hot over the 1.5 us before a step at 4 us. The load run now lasts 6 us, 7 us for slow devices at 125 C, and the step comes at 4.5 us (design note, run lengths).

@@ -9,7 +9,7 @@ Power stage
 Each cell has two 12 pF flying capacitors (two 6 pF cap_cmim units each, 63.2 um square, under the 5625 um2 of MIM.g). While a bottom plate is low, its top plate charges to vin through an sg13_hv NMOS. While the plate is high, the top plate sits near 2 vin and an sg13_hv PMOS passes its charge to vout. The output capacitor is twenty 6 pF units (120 pF).
 
 Charge switch and gate boost
-   The charge NMOS has its bulk at vss, so at slow_cold its threshold with 1.14 V of source-bulk bias is too high for a gate taken from the other top plate. Its gate (gn) is kicked through a 0.22 pF boost capacitor while its plate charges and rises by about 0.85 of the kick. The kick driver of side A runs from top_b, which sits near 2 vin while side A charges, and side B's driver runs from top_a. gn therefore reaches about vin + 1.7 vin in steady state, and the kick has its full swing from the first packet after start-up, whatever vout is at that time. The switch is 16 um wide, and the top plate ends its charge phase 7 mV under vin at slow_cold and 50 MHz (switch_charge bench, charge_switch_settling row).
+   The charge NMOS has its bulk at vss, so at slow_cold its threshold with 1.14 V of source-bulk bias is too high for a gate taken from the other top plate. Its gate (gn) is kicked through a 0.22 pF boost capacitor while its plate charges and rises by about 0.85 of the kick. The kick driver of side A runs from top_b, which sits near 2 vin while side A charges, and side B's driver runs from top_a. gn therefore reaches about vin + 1.7 vin in steady state, and the kick has its full swing from the first packet after start-up, whatever vout is at that time. The switch is 16 um wide, and the top plate ends its charge phase 10.5 mV under vin at slow_cold and 50 MHz (switch_charge bench, charge_switch_settling row, schematic, clean-clone CI run on commit 9089be8), 6.6 mV with the old plate driver (run build/charge_new_sc).
 
    While its kick is low, gn is held at vin by a weak hv PMOS (0.3/2 um, bulk on gn) whose gate is the kick itself. A side that is not kicked is therefore always held, which includes en low and the precharge count, when both kicks are low and nothing else would set the boost nodes. While the kick is high the hold sees gn minus the kick, 0.3 to 0.7 V, and draws a little from gn at fast_hot, which only lowers gn towards the kick plus a threshold. The kick's pull-down is driven from vdd, so the kick is held low while the top plates are still near ground at power-up. Only the pull-up stages of the kick driver (its latch, stage and output PMOS) sit on the other top plate. With the other plate at 2.6 V at fast_hot, their gates see up to 2.86 V when the latch nodes undershoot, so they are 0.6 um long.
 
@@ -64,7 +64,7 @@ Charge switch and gate boost
    The runs are build/old_charge_CORNER and build/charge_new_CORNER. The drive from vout is now only the output-switch shifters and the well, since the kick's charge comes out of the other flying capacitor before it reaches vout. The old cell's stress figure covers fewer device terminals than the new bench, which takes every hv gate against its drain and source.
 
 Output switch and its gate drive
-   The output PMOS is 20 um wide (340 ohm at slow_cold). Its command is the undelayed phase AND the bottom plate sensed at the cap-driver output, so it turns on only after its plate has risen and off before it falls. The switch_timing bench runs the phase generator and one full cell at a 200 MHz clock and prints both edge margins: at least 0.78 ns on the output switch and 0.69 ns on the charge switch, at fast_hot (switch_timing rows, met at every corner). The level shifters and the bulk switch run from the well node, which carries a 0.7 pF reservoir, more than ten times the switch gate and its shifter. The well follows the top plate while the switch conducts and vout while it is off, switched by the gate shifter itself.
+   The output PMOS is 20 um wide (340 ohm at slow_cold). Its command is the undelayed phase AND the bottom plate sensed at the cap-driver output, so it turns on only after its plate has risen and off before it falls. The switch_timing bench runs the phase generator, one plate driver and one full cell at a 160 MHz clock, the top of the VCO's ceiling row, once with vout held at 2.0 V and once with vout held at vin as at start-up, and prints the margin of each switch edge against its plate. The smallest margins are 0.53 ns (charge switch off, slow_cold) with vout at 2.0 V and 0.86 ns with vout at vin, and every output-switch edge has at least 0.91 ns (schematic, clean-clone CI run on commit 9089be8). The level shifters and the bulk switch run from the well node, which carries a 0.7 pF reservoir, more than ten times the switch gate and its shifter. The well follows the top plate while the switch conducts and vout while it is off, switched by the gate shifter itself.
 
 Cap drivers
    The plate drivers are tapered inverter chains on vin. The last stage is only sized to be small beside the switch that it works against (60 ohm NMOS, 100 ohm PMOS at slow and hot), so the plate settles inside its phase without spending power on fast edges. The cap_driver bench gives 0.69 to 1.08 pJ a cycle beyond C vin^2. The first stage is long (NMOS 0.3/2.5 um, PMOS 0.6/1.5 um) and slow on purpose: its slow PMOS holds the plate high a little longer, so the output switch turns off before its plate falls, and its slow NMOS holds the plate low, so the charge switch turns off before its plate rises. It carries the non-overlap delay that two more kit delay cells a slice gave before, with fewer gates switching at every packet (design failures, non-overlap delay moved into the plate driver).
@@ -121,6 +121,8 @@ Start-up
 
    The old cell met the 2.0 V of the startup_slice_output row at both temperatures, but it sat near 1.04 V for about 300 ns at slow_cold before its boost built up, and it collapsed with a little less margin (design failures, boost nodes floated while en was low). The output at the end is open loop, so it only shows that the cell carries a quarter of the load at the VCO's ceiling. The largest hv gate voltage in the slice is 2.87 V at fast_hot, where the output runs unregulated to 2.45 V.
 
+   The table is from the cell with the old plate driver. With the plate driver's slow first stage, which now carries the non-overlap delay (cap drivers), the slice ends at 2.054 V at slow_cold and 1.993 V at slow devices, 1.14 V and 125 C (schematic, clean-clone CI run on commit 9089be8), under the row's 2.0 V at 125 C, where the slice's 160 MHz clk lies above the VCO's 152 MHz ceiling. The row is on the open list.
+
 
 Loop
 ----
@@ -135,7 +137,7 @@ OTA and compensation
 
    The OTA stays at five transistors, so its gm is the 14 to 16 uS of the pair near weak inversion at every operating point. A heavy-load boost of the tail was tried and taken out again (design failures, heavy-load gm boost in the OTA). The gain the loop lacks at slow_cold and 0.5 mA has to come from the VCO (loop model, below).
 
-   vfb - vref at the 0.1 mA rate is 7.4, 7.2 and 6.1 mV at tt, slow_cold and fast_hot, against 9.0, 8.6 and 7.2 mV with the old pair (loop_dc bench, schematic, runs build/final6/loop_dc-CORNER and build/base/loop_dc-CORNER); most of what is left is the VCO clamp's current over gm.
+   vfb - vref at the 0.1 mA rate is 5.5, 2.2 and 1.1 mV at tt, slow_cold and fast_hot (loop_dc bench, schematic, clean-clone CI run on commit 9089be8), against 7.4, 7.2 and 6.1 mV with the VCO's old degeneration (runs build/final6/loop_dc-CORNER). What is left is mostly the current that the VCO's vctrl clamp draws near the 0.1 mA point, over gm.
 
 Loop model
    model/loop.py takes the loop apart into block figures, each from a bench run named in model/figures.toml: the divider's tap (comp bench), the OTA's gm and second pole against its output level (ota_ac) and its DC gain (ota_dc), the compensation parts and the capacitance on vctrl (comp), the VCO's rate against vctrl (vco bench: the sweep, the point 20 mV below the stop and the stop), the flying capacitor (loop_dc) and the pump's fast-switching resistance (switch_charge with its period set near the 0.5 mA cell rate: 81, 104 and 76 Ohm for the whole pump at tt, slow_cold and fast_hot, runs build/rfsl/tt, sc and fh, by hand with a copy of the deck in build/rfsl). At each corner and load it finds the clk rate that holds 2.0 V with Rout = 1/(8 f_cell C_F) + R_FSL, the vctrl and K_vco there, and adds half a packet interval of delay. Its crossover is the last frequency where |L| falls through 1, and its tail is the slowest closed-loop pole that carries 5 % of the error after a step of the target. tests/test_loop.py checks it against an integrator with a known crossover and a 45-degree delay case.
@@ -271,17 +273,67 @@ Divider feedforward
 Phase generator
    The two 2-bit Johnson counters are a ring of four kit latches on one buffered clock (clk_b). The two latch types open on opposite clk edges, so each latch is the master of the next: rise0 and rise1 move on the rising clk edge and fall0 and fall1 on the falling one, and with the VCO's 50 % clk the eight plate edges sit half a clk period apart. Every latch, the done flop and the plate release hang on kit-cell outputs, so no clock pin sees a slow analog edge. After en rises, one flop (done) counts four rising clk edges with pre_on still high, and the plates start half a clk period after pre_on falls. When en falls, pre_on and go turn every command off at once and the plates drop one delay cell later, with en_late. Each slice has one kit delay cell for the bottom-plate non-overlap and the two gated output-switch commands, and the plate driver's long first stage adds the rest of the delay (cap drivers). The block holds 348 transistors, against 428 with three delay cells a chain and 684 in the first cut's two flop counters and five-flop precharge count.
 
-   The phase_gen bench clocks the block at 64 MHz from the VCO's output cell and drives real plate drivers into 12 pF plates. PHASEFIG
+   The phase_gen bench clocks the block at 64 MHz from the VCO's output cell and drives real plate drivers into 12 pF plates. Its eight plate edges are within 0.55 degrees of even spacing at tt, 0.80 at slow_cold and 0.38 at fast_hot, and after en falls the commands are off at least 1.50 ns before the first plate drops (schematic, clean-clone CI run on commit 9089be8). With the VCO in front (interleave bench) the spacing is within 1.26 % of even at tt and 0.40 % at fast_hot in the same run.
 
 Simulation
 ----------
 
-Whole-circuit runs take one time step for about 840 PSP and r3_cmc devices, and nearly all of a run's CPU time is device evaluation, so the cost goes with the devices evaluated at every step times the time points. Every run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree (build/lead where no other folder is given), run by hand with signoff's corner headers; they are not committed.
+Whole-circuit runs take one time step for about 800 transistors and 21 resistors, and nearly all of a run's CPU time is device evaluation, so the cost goes with the devices evaluated at every step times the time points. Every run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree (build/lead where no other folder is given), run by hand with signoff's corner headers; they are not committed.
 
 Convergence
    Runs used to stop with "timestep too small" at a clk edge, more often the looser the tolerance. The cause is a kit flip-flop whose clock edge a long step reaches. A sg13g2_dfrbp_1 toggle alone, clocked through two kit inverters from a sine, stops within 2.1 us under a 1 ns step cap with gear or trapezoidal integration and with chgtol from 1e-14 to 1e-16 C, under 200 ps with two of five settings, and runs through under 100 ps and 50 ps with all of them (runs build/s26/ff/run_*); the VCO alone stops the same way, and runs through with its divider flop replaced by an inverter (runs build/s26/vv/run_*). A clock from a pulse source hides the fault, because its edges are breakpoints. The earlier cure, chgtol = 1e-16 C, worked by keeping every step short near a femtofarad node's edge. The whole-circuit decks now cap the step at 100 ps with chgtol 1e-15 C; the block benches keep the project's 1e-16 C. The VCO alone ran 10 us at each corner, at its 0.1 and 0.5 mA control voltages, with no stop at chgtol 1e-15 or 1e-14 under the 100 ps cap (runs build/s26/vl/run_*), but in the whole circuit ngspice's default of 1e-14 C stopped a step run at tt at 4.63 us and a ramp run at slow_cold at 11.19 us, 1 us after en (runs build/s26/k/step-tt and ramp-slow_cold), where 1e-15 C ran the same ramp through (run build/s26/t/ramp-slow_cold, to 13.5 us).
 
 Speed
+   In the clean-clone CI run on commit 9089be8 the load run at tt took 1,958 s of analysis for 4.5 us (98,681 accepted and 33,609 rejected time points, ngspice's rusage), that is 8.2 CPU minutes a pumping microsecond over its last 4 us, against 9.5 before the VCO's ceiling was capped and the non-overlap delay moved into the plate driver (run build/s25/s26-Ztt, below). The target of 7 is still missed. The ceiling shortens only the start-up, when the VCO runs at its top rate. The plate-driver change takes 15 delay cells out of every packet's burst of events, which saved 19 % on a pump slice (design failures, non-overlap delay moved into the plate driver). Each whole-circuit run of that CI run, one thread each with eight sharing the machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Simulated
+        - Analysis time
+      * - step at tt
+        - 10 us
+        - 3,964 s
+      * - step at slow_cold
+        - 10 us
+        - 5,788 s
+      * - step at fast_hot
+        - 10 us
+        - 2,662 s
+      * - ramp at slow_cold
+        - 14 us
+        - 2,983 s
+      * - ramp at tt
+        - 14 us
+        - 2,514 s
+      * - ramp at fast_hot
+        - 14 us
+        - 1,896 s
+      * - load at slow_cold
+        - 4.5 us
+        - 2,511 s
+      * - load at slow devices, 1.14 V, 125 C
+        - 6 us
+        - 3,571 s
+      * - load at tt
+        - 4.5 us
+        - 1,958 s
+      * - load at fast_hot
+        - 4.5 us
+        - 1,404 s
+      * - en_toggle at fast_hot
+        - 8 us
+        - 1,959 s
+      * - restep at slow_cold
+        - 4.5 us
+        - 1,355 s
+      * - idle at tt
+        - 4 us
+        - 497 s
+
+   The measurements below led to the decks' settings.
+
    Measured with ngspice's rusage on the load deck at 0.5 mA, one thread, with up to eight runs sharing the machine's cores. CPU minutes a pumping microsecond are the run's CPU time over 4 us:
 
    .. list-table::
@@ -321,4 +373,4 @@ Speed
    The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but under a 0.2 ns cap it stopped whole-circuit runs; the decks stay at 1e-3.
 
 Run lengths
-   en is released at 0.5 us instead of 1.5 us, and the soft start brings the output to its target about 1.5 us later. The loop's slow tail then sets the lengths (design failures, slow tail after the start-up). At tt the output still moves by 2.75 mV/us 3 us after en (run LC3), above the 2 mV/us the load measurement accepts; at slow devices and 125 C it moves by 9.6 mV/us at 4.5 us and 3.4 mV/us at 6 us (run build/s25/s26-Zsc125). The load run lasts 4.5 us and measures its last 0.5 us, since 6 us would not settle the 125 C crossing either, and the ramp run, whose output at slow_cold was still rising at 13.5 us (1.977 V, CI run on commit 059e709), lasts 15 us. The step run needs 6 us after the step for its ringing window and final value, so it lasts 8 us. The restep run removes the load at 2 us and brings it back at 3.4 us. The en_toggle run takes en low at 3.25 us, once the output has settled at fast_hot (1.992 V from 3 us, run build/s25/s26-Zfh), for 1 us, in which the precharge pulls the output down to vin, and runs 3.25 us after en returns. CI runs the load, idle, ramp and en_toggle benches at every corner that their rows name, each within the budget in signoff/geldub.toml. The step and restep benches are in signoff/heavy.toml for `make heavy`: at slow_cold the step run would take about 85 CPU minutes (an estimate from the ramp run's cost of a pumping microsecond there; no step run has reached its end with the repaired VCO), and with both CI would pass its limit. At no load the output peaks at 2.018 V (+0.9 %) and the pump then runs in bursts with the VCO parked between them (run IC3, 4 us, 400 CPU s). The wall time of the whole CI run is in the README.
+   en is released at 0.5 us, and the soft start brings the output to its target about 1.5 us later. The load run lasts 6 us and measures its last 0.5 us, because at 4.5 us the output at slow_cold still moved by 4.2 mV/us, above the 2 mV/us that the load measurement accepts (clean-clone CI run on commit 9089be8). Slow devices at 125 C settle last, still moving by 2.06 mV/us at 6 us in that run, so the output_slow_hot row runs the deck for 7 us. The idle run lasts 4 us and measures from 2.5 us. The step run steps the load at 4.5 us. Its measurement refuses a step whose last 1.5 us moves by more than 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot, and with the step at 4 us that check refused tt (-2.7 mV/us) and fast_hot (-5.6 mV/us), where the start-up overshoot still faded until about 3 us (same CI run). The step run ends 6 us after the step, the end of the ringing window. The ramp run releases en at 10.2 us, at the end of the 10 us supply ramp, and lasts 14 us, which leaves a settled last microsecond at every corner (1.96 V crossed 11.8 to 12.3 us after the ramp's start in the same CI run). The restep run removes the load at 2.0 us, brings it back at 3.4 us and ends at 4.5 us. The en_toggle run takes en low at 3.75 us, once the output has settled at fast_hot, holds it low for 1 us, in which the precharge pulls the output down to vin, and runs on to 8 us, 3.25 us after en returns. The wall time of the whole CI run is in the README.

@@ -180,7 +180,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - DR12
      - From block figures, at slow_cold and 0.5 mA the loop never reached its zero (crossover about 0.26 MHz and a tail of 0.6 to 1.45 us), and at fast_hot and 0.1 mA the plant pole (0.13 MHz) sat below a zero that falls when hot (0.81 MHz), about 39 degrees.
      - serious
-     - The zero resistor is rppd (45 kOhm, 41 to 49 kOhm over the corners) with 6.0 pF, designed on the plant over the DR8 grid in model/loop.py, and the loop grid is in the design note. The crossover at slow_cold and 0.5 mA is still short of 0.3 MHz with the five-transistor OTA (design note, loop model).
+     - The zero resistor is rppd (45 kOhm, 41 to 49 kOhm over the corners) with 6.0 pF, designed on the plant over the DR8 grid in model/loop.py. The VCO's gain rises with its rate, so the plant gain stays up at the slow_cold 0.5 mA point while the OTA stays at five transistors. The model gives 0.44 MHz there, at least 51.8 degrees at every grid point and a slowest tail of 0.70 us; the grid is in the design note.
      - Loop grid in the design note (model/loop.py from block runs named in model/figures.toml); step bench at every corner; phase_margin row once the model bench runs (open list).
    * - DR13
      - The step bench stepped the load at 2 us, before the start-up had settled, and took ringing as a spread that a slow tail fills.

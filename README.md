@@ -14,33 +14,44 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. The figures come from `.ci/run` on a clean clone of commit 525e96e (this machine, 8 cores), whole-circuit and block benches alike; the open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. Two sets of runs give the figures. The block benches, the ramp, idle, restep and en_toggle runs come from `.ci/run` on a clean clone of commit 9089be8 (run 1), whose decks for those benches are the ones here. The load and step benches were lengthened after run 1 (design note, run lengths) and the interleave bench's slow_cold target was corrected (design failures), and their figures come from `signoff sim` runs of the present decks, one bench at one corner (run 2, build/r2 and build/fix/interleave-sc). The open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
+| Row | Limit | tt | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|
-| output at 0.5 mA, code 8 (output_typical) | 1.97 to 2.03 V | 1.999 V | does not start into the constant 0.5 mA (output -1.45 V in a run at chgtol 1e-14, build/s25/s26-Ksc); the CI run was ended by its 60-minute budget | 1.992 V | load |
-| untrimmed error | within 3.5 % | -0.05 % | as above | -0.38 % | load |
-| ripple at 0.5 mA | at most 20 mV | 8.0 mV | as above | 16.8 mV | load |
-| efficiency at 0.5 mA | at least 65 % (tt), 55 % | 70.3 % | as above | 67.1 % | load |
-| reverse charge | at most 5 % | 0.15 % | as above | 1.74 % | load |
-| well minus gate (DR4) | at most 0.1 V | 0.017 V | as above | | load |
-| output at slow devices, 1.14 V, 125 C | within 3.5 % | | still moving by 9.6 mV/us at 4.5 us, refused | | load |
-| no-load input current | at most 200 uA | 7.6 uA (output 2.045 V) | | | idle |
-| start-up to 1.96 V | at most 25 us | 11.8 us | 12.6 us | 11.6 us | ramp |
-| start-up overshoot | at most 3 % | 0.01 % | 0.11 % | 0.00 % | ramp |
-| lowest top plate at start-up (DR6) | at least -0.3 V | 0.0 V | 0.0 V | -0.016 V | ramp |
-| recovery after en low and high at 0.5 mA (DR6) | at most 3 us | | | 1.85 us | en_toggle |
-| lowest top plate after en low and high (DR6) | at least -0.3 V | | | +0.19 V | en_toggle |
-| soft start target within 1 % | at most 1.5 us after en | 1.57 us | 1.77 us | 1.55 us | soft_start |
-| clamp above the VCO's stop (DR2) | at least 0 V | 0.100 V | 0.055 V | 0.104 V | vco |
-| loop offset at the 0.1 mA rate | within 6 mV | 9.0 mV | 8.6 mV | 7.2 mV | loop_dc |
-| plate-edge spacing, VCO and phase generator | within 10 % | 1.1 % | 4.8 % | 0.27 % | interleave |
-| output- and charge-switch timing margins (DR1) | at least 0 ns | 0.43 ns and more at every corner | | | switch_timing |
-| step settling, overshoot, ringing | 5 us, 3 %, 4 mV | not run in CI | not run in CI | not run in CI | make heavy |
-| lowest top plate when the load returns | at least -0.3 V | | not run in CI | | make heavy |
-| trimmed error, phase margin, noise, model agreement | | model not built | | | |
+| output at 0.5 mA, code 8 | 1.97 to 2.03 V (tt) | @load-tt:vout_v:V:4@ | @load-slow_cold:vout_v:V:4@ | @load-fast_hot:vout_v:V:4@ | load, 2 |
+| untrimmed error | within 3.5 % | @load-tt:untrimmed_error_pct:%:2@ | @load-slow_cold:untrimmed_error_pct:%:2@ | @load-fast_hot:untrimmed_error_pct:%:2@ | load, 2 |
+| ripple at 0.5 mA | at most 20 mV | @load-tt:ripple_mv:mV:1@ | @load-slow_cold:ripple_mv:mV:1@ | @load-fast_hot:ripple_mv:mV:1@ | load, 2 |
+| efficiency at 0.5 mA | at least 65 % (tt), 55 % | @load-tt:efficiency_pct:%:1@ | @load-slow_cold:efficiency_pct:%:1@ | @load-fast_hot:efficiency_pct:%:1@ | load, 2 |
+| reverse charge | at most 5 % | @load-tt:reverse_charge_pct:%:2@ | @load-slow_cold:reverse_charge_pct:%:2@ | @load-fast_hot:reverse_charge_pct:%:2@ | load, 2 |
+| well minus gate (DR4) | at most 0.1 V | @load-tt:gate_droop_v:V:3@ | @load-slow_cold:gate_droop_v:V:3@ | | load, 2 |
+| output error at slow devices, 1.14 V, 125 C | within 3.5 % | | @load-sh:untrimmed_error_pct:%:2@ | | load, 2 |
+| no-load input current | at most 200 uA | 9.7 uA (output 2.060 V) | | | idle, 1 |
+| step: back within 1 % | at most 5 us | @step-tt:settle_us:us:2@ | @step-slow_cold:settle_us:us:2@ | @step-fast_hot:settle_us:us:2@ | step, 2 |
+| step: overshoot | at most 3 % | @step-tt:overshoot_pct:%:3@ | @step-slow_cold:overshoot_pct:%:3@ | @step-fast_hot:overshoot_pct:%:3@ | step, 2 |
+| step: ringing about the tail | at most 4 mV | @step-tt:ringing_mv:mV:2@ | @step-slow_cold:ringing_mv:mV:2@ | @step-fast_hot:ringing_mv:mV:2@ | step, 2 |
+| step: droop (printed) | | @step-tt:droop_mv:mV:0@ | @step-slow_cold:droop_mv:mV:0@ | @step-fast_hot:droop_mv:mV:0@ | step, 2 |
+| start-up to 1.96 V | at most 25 us | 11.8 us | 12.3 us | 11.8 us | ramp, 1 |
+| start-up overshoot | at most 3 % | 0.04 % | 0.17 % | 0.02 % | ramp, 1 |
+| lowest top plate at start-up (DR6) | at least -0.3 V | -0.001 V | 0.000 V | -0.004 V | ramp, 1 |
+| lowest top plate when the load returns | at least -0.3 V | | +0.496 V | | restep, 1 |
+| recovery after en low and high at 0.5 mA (DR6) | at most 3 us | | | 1.87 us | en_toggle, 1 |
+| lowest top plate after en low and high (DR6) | at least -0.3 V | | | +0.188 V | en_toggle, 1 |
+| one cell starting into 0.125 mA at 160 MHz of clk (DR11) | at least 2.0 V | | 2.054 V at -40 C, 1.993 V at 125 C | | startup_slice, 1 |
+| VCO ceiling (DR14) | 130 to 160 MHz | 155.9 MHz | 154.6 MHz | 149.7 MHz | vco, 1 |
+| clamp above the VCO's stop (DR2) | at least 0 V | 0.100 V | 0.096 V | 0.158 V | vco, 1 |
+| loop offset at the 0.1 mA rate | within 6 mV | 5.5 mV | 2.2 mV | 1.1 mV | loop_dc, 1 |
+| soft start target within 1 % | at most 1.5 us after en | 1.37 us | 1.49 us | 1.45 us | soft_start, 1 |
+| switch timing margins at 160 MHz, vout at 2.0 V (DR1) | at least 0 ns | 0.62 ns | 0.53 ns | 0.80 ns | switch_timing, 1 |
+| switch timing margins at 160 MHz, vout at vin (DR14) | at least 0 ns | 0.87 ns | 0.86 ns | 0.92 ns | switch_timing, 1 |
+| plate-edge spacing, VCO and phase generator | within 10 % | 1.26 % (run 1) | 3.10 % (run 2) | 0.40 % (run 1) | interleave |
+| charge switch at the end of its phase | at least -30 mV (slow_cold) | -22.7 mV | -10.5 mV | -61.4 mV | switch_charge, 1 |
+| largest hv gate voltage | at most 3.3 V | 2.64 V | 2.57 V | 2.87 V | switch_charge, 1 |
+| loop phase margin, crossover at slow_cold and 0.5 mA | at least 45 degrees | 51.8 degrees at worst (fast_hot, 0.1 mA), 0.44 MHz | | | model/loop.py |
+| trimmed error, noise, model agreement | | model not built | | | |
 
-At slow_cold the doubler does not start when its 0.5 mA load already draws a constant current: the charge switches' gate boost, kicked from vout, does not build up at -40 C while the output sits near vin, so the pump delivers less than the sink takes and the output collapses (design failures, start-up into a constant 0.5 mA at slow_cold). With the 4 kOhm load of the ramp run it starts. Where it regulates, the loop settles its last tens of millivolts with a time constant of about 1 us at slow devices (design failures, slow tail after the start-up), so the 125 C crossing is still moving at the end of its run. At the 0.1 mA rate the VCO's clamp leaks 50 to 78 nA into vctrl, which leaves the loop 7 to 9 mV off at vfb; a clamp rework that brings this to 4 mV on the block benches (schematic, runs build/clamp5/loop_dc_CORNER) is saved outside the tree.
+The switch timing rows give the smallest of the four edge margins (output switch off and on, charge switch off and on) at each corner. The charge-switch row binds at slow_cold only, where the switch has its highest threshold.
+
+@SUMMARY@
 
 ## Running it
 
@@ -51,9 +62,9 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `make sim` runs the load bench at tt (about 45 minutes on one core) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end: CITIME
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On a clean clone of commit 9089be8 it took 7,233 s (121 minutes) on this machine (run 1), over both the 60 minutes aimed at and the 120 minutes that CI allows. Two things made that run long. Its interleave run at slow_cold searched above the VCO's capped ceiling until its 45-minute budget ended (design failures, interleave target above the capped ceiling), and other runs shared the machine for its last 40 minutes. Its longest whole-circuit run, the step at slow_cold, took 5,788 s. With the present decks that run is 0.5 us longer and sets the wall time of CI near 100 minutes, an estimate that no clean-clone run of the present commit has confirmed.
 
-SPEEDTEXT
+A whole-circuit run takes one time step for about 800 transistors. The decks cap the step at 100 ps, because a kit flip-flop stops ngspice when a longer step reaches its clock edge, and run at chgtol 1e-15 C. Once the pump runs, a simulated microsecond costs 8.2 CPU minutes at tt (load run of run 1, design note, simulation), against 9.5 before and a target of 7. CI runs every whole-circuit bench at every corner that its rows name, and `make heavy` runs each of them at all three corners, one run a core.
 
 ## Layout of the repository
 
