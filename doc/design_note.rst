@@ -273,7 +273,7 @@ Divider feedforward
 Phase generator
    The two 2-bit Johnson counters are a ring of four kit latches on one buffered clock (clk_b). The two latch types open on opposite clk edges, so each latch is the master of the next: rise0 and rise1 move on the rising clk edge and fall0 and fall1 on the falling one, and with the VCO's 50 % clk the eight plate edges sit half a clk period apart. Every latch, the done flop and the plate release hang on kit-cell outputs, so no clock pin sees a slow analog edge. After en rises, one flop (done) counts four rising clk edges with pre_on still high, and the plates start half a clk period after pre_on falls. When en falls, pre_on and go turn every command off at once and the plates drop one delay cell later, with en_late. Each slice has one kit delay cell for the bottom-plate non-overlap and the two gated output-switch commands, and the plate driver's long first stage adds the rest of the delay (cap drivers). The block holds 348 transistors, against 428 with three delay cells a chain and 684 in the first cut's two flop counters and five-flop precharge count.
 
-   The phase_gen bench clocks the block at 64 MHz from the VCO's output cell and drives real plate drivers into 12 pF plates. Its eight plate edges are within 0.55 degrees of even spacing at tt, 0.80 at slow_cold and 0.38 at fast_hot, and after en falls the commands are off at least 1.50 ns before the first plate drops (schematic, clean-clone CI run on commit 9089be8). With the VCO in front (interleave bench) the spacing is within 1.26 % of even at tt and 0.40 % at fast_hot in the same run.
+   The phase_gen bench clocks the block at 64 MHz from the VCO's output cell and drives real plate drivers into 12 pF plates. Its eight plate edges are within 0.55 degrees of even spacing at tt, 0.80 at slow_cold and 0.38 at fast_hot, and after en falls the commands are off at least 1.50 ns before the first plate drops (schematic, clean-clone CI run on commit 9089be8). With the VCO in front (interleave bench) the spacing is within 1.26 % of even at tt and 0.40 % at fast_hot in the same run, and 3.10 % at slow_cold at its 0.5 mA rate of 104 MHz (run build/fix/interleave-sc).
 
 Simulation
 ----------

@@ -207,6 +207,18 @@ def test_step_without_a_settled_span_before_it_fails(tmp_path):
         measure.step_figures(table, 0.5e-6)
 
 
+
+def test_step_settled_span_from_the_command_line(tmp_path):
+    time = np.linspace(0, 9e-6, 9 * 16000 + 1)
+    # rising by 40 mV/us until 1.0 us, flat from there to the step at 2 us
+    response = 1.96 + 4e4 * np.clip(time, None, 1e-6)
+    path = write_table(tmp_path / "step.txt", step_columns(time, response))
+    command = ["step", str(path), "--step", "2e-6", "--end", "9e-6"]
+    assert measure.main(command) == 0
+    assert measure.main(command + ["--settled", "1.5e-6"]) == 1
+    with pytest.raises(SystemExit):
+        measure.main(command + ["--settled", "1.5 us"])
+
 # Ramp and idle benches
 
 def test_ramp_known_answer_and_lowest_top_in_either_order(tmp_path):
