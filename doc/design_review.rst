@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, S1 to S6 from the review of the first soft-start change, C1 to C6 from the review of the landed first cut, and V1 to V7 from the review of the changes that answered it (the latch-ring phase generator, the divided VCO, the soft start of the target and the divider's feedforward capacitor), DR11 to DR14 from a review of the landed circuit with one-cell start-up slices, and K1 to K4 from the review of the plan that answered them (boost nodes held at vin, a kick with its full swing from the first cycle, a capped VCO ceiling); for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
+The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan. Findings DR1 to DR10 come from that first review; each was worked as a concrete case and fixed in the plan before the blocks were designed. A1 to A3 come from a second reading of the plan, S1 to S6 from the review of the first soft-start change, C1 to C6 from the review of the landed first cut, and V1 to V7 from the review of the changes that answered it (the latch-ring phase generator, the divided VCO, the soft start of the target and the divider's feedforward capacitor), DR11 to DR14 from a review of the landed circuit with one-cell start-up slices, and K1 to K4 from the review of the plan that answered them (boost nodes held at vin, a kick with its full swing from the first cycle, a capped VCO ceiling), and R1 to R5 from the review of the circuit as built for them (the kick from the other top plate, the VCO's capped ceiling and rising gain, the non-overlap delay in the plate driver, the new run lengths); for these the fix column says what was done on the schematic and what is still open. The last column names the bench, row or run that covers the finding; a row that is still open is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,28 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - minor
      - The need comes from one bench: one switch cell and its plate driver giving a quarter of 0.5 mA into a held 2.0 V, swept over its period (copies of the switch_charge deck, schematic, runs build/need_new/need_CORNER). With the cell as built that is about 58, 103, 122 and 32 MHz of clk at tt, slow_cold, ss at 1.14 V and 125 C, and fast_hot. The cap follows from the largest of these.
      - vco_ceiling row; design note, VCO.
+   * - R1
+     - At slow devices, 1.14 V and 125 C and 0.5 mA the one-cell slice gives 1.993 V at 160 MHz of clk, so the cell's output resistance (2.3 kOhm) asks for about 170 to 183 MHz to reach 2.0 V, above the ceiling. The loop would then sit at the ceiling with no gain at that crossing.
+     - serious
+     - No change. In the whole circuit at that crossing the output settles at 1.9895 V (-0.52 %) with vctrl at 0.70 V, far above the OTA's lowest output of about 0.35 V, so the loop regulates below the ceiling (load run of 7 us, schematic, run build/r2/load-sh). The slice runs one cell at a fixed 160 MHz into a fixed 0.125 mA for 2 us, and its shortfall stays on the open list.
+     - output_slow_hot row (load bench at slow devices, 1.14 V, 125 C, 7 us); startup_slice_output row (open list).
+   * - R2
+     - With vctrl at the fast end when en rises, the pump would run at the ceiling from the first packet, the output would overshoot to about 2.3 to 2.6 V at light load, and it would still be falling through the step bench's pre-step window.
+     - serious
+     - No change. The VCO's en-low pull-up parks vctrl at its clamp, and the soft start lifts the target at en, so the loop starts slow and follows the rising target. Run 1 (clean-clone CI run on commit 9089be8) shows start-up overshoots of 0.02 to 0.17 % in the ramp runs and 2.060 V at no load in the idle run. The 0.1 mA output before the step still moved by -2.7 to +5.4 mV/us with the step at 4 us, from a start-up overshoot of about 13 mV, so the step now comes at 4.5 us.
+     - startup_overshoot row (ramp bench) at every corner; idle bench; the step bench's pre-step drift check.
+   * - R3
+     - The Vgs/R reference of the ceiling is a self-biased loop with no start-up element named, so it could rest at zero current, with no clk, and the precharge would never release.
+     - serious
+     - No change. The reference is fed by XFEED, a copy of the replica current that the bias block's resistor-fed diode sets, so it has no zero-current state while the bias runs. Every whole-circuit run starts from 0 V, and the ramp runs from a 10 us supply ramp at every corner, and every one of them started.
+     - vco bench (vco_ceiling row) at every corner; ramp bench (startup row) at every corner.
+   * - R4
+     - At fast devices and 1.32 V the boost lifts gn to about 3.57 V against vss, and at the start of the charge phase the charge switch's gate-source voltage reaches about 2.88 V, above 2.75 V on a 0.45 um device, against the plan's rule of at least 0.6 um there.
+     - minor
+     - Not fixed yet. A 0.6 um switch or a smaller boost ratio is the fix, and either costs on-resistance at slow_cold. The largest hv gate voltage on the switch_charge bench is 2.87 V at fast_hot, under the 3.3 V row (run 1). The item is on the open list.
+     - hv_stress row (switch_charge bench); open list, charge_switch_gate_length.
+   * - R5
+     - The longest runs were expected to exceed the CI aim on their own.
+     - minor
+     - Measured rather than estimated. In run 1 the step run at slow_cold took 5,788 s and the ramp run at slow_cold 2,983 s, and CI took 121 minutes, over its 60-minute aim (README, design note, simulation).
+     - README (CI wall time); design note, speed.
