@@ -27,7 +27,7 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 | output error at slow devices, 1.14 V, 125 C | within 3.5 % | | -0.52 % | | load, 2 |
 | no-load input current | at most 200 uA | 9.7 uA (output 2.060 V) | | | idle, 1 |
 | step: back within 1 % | at most 5 us | 1.00 us | @step-slow_cold:settle_us:us:2@ | 1.06 us | step, 2 |
-| step: overshoot | at most 3 % | 0.000 % | @step-slow_cold:overshoot_pct:%:3@ | 0.001 % | step, 2 |
+| step: overshoot | at most 3 % | 0.0002 % | @step-slow_cold:overshoot_pct:%:4@ | 0.0007 % | step, 2 |
 | step: ringing about the tail | at most 4 mV | 0.01 mV | @step-slow_cold:ringing_mv:mV:2@ | 0.01 mV | step, 2 |
 | step: droop (printed) | | 143 mV | @step-slow_cold:droop_mv:mV:0@ | 183 mV | step, 2 |
 | start-up to 1.96 V | at most 25 us | 11.8 us | 12.3 us | 11.8 us | ramp, 1 |
