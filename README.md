@@ -26,10 +26,10 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 | well minus gate (DR4) | at most 0.1 V | 0.012 V | 0.012 V | | load, 2 |
 | output error at slow devices, 1.14 V, 125 C | within 3.5 % | | -0.52 % | | load, 2 |
 | no-load input current | at most 200 uA | 9.7 uA (output 2.060 V) | | | idle, 1 |
-| step: back within 1 % | at most 5 us | 1.00 us | @step-slow_cold:settle_us:us:2@ | 1.06 us | step, 2 |
-| step: overshoot | at most 3 % | 0.0002 % | @step-slow_cold:overshoot_pct:%:4@ | 0.0007 % | step, 2 |
-| step: ringing about the tail | at most 4 mV | 0.01 mV | @step-slow_cold:ringing_mv:mV:2@ | 0.01 mV | step, 2 |
-| step: droop (printed) | | 143 mV | @step-slow_cold:droop_mv:mV:0@ | 183 mV | step, 2 |
+| step: back within 1 % | at most 5 us | 1.00 us | 1.26 us | 1.06 us | step, 2 |
+| step: overshoot | at most 3 % | 0.0002 % | 0.0016 % | 0.0007 % | step, 2 |
+| step: ringing about the tail | at most 4 mV | 0.01 mV | 0.02 mV | 0.01 mV | step, 2 |
+| step: droop (printed) | | 143 mV | 150 mV | 183 mV | step, 2 |
 | start-up to 1.96 V | at most 25 us | 11.8 us | 12.3 us | 11.8 us | ramp, 1 |
 | start-up overshoot | at most 3 % | 0.04 % | 0.17 % | 0.02 % | ramp, 1 |
 | lowest top plate at start-up (DR6) | at least -0.3 V | -0.001 V | 0.000 V | -0.004 V | ramp, 1 |
@@ -62,7 +62,7 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `make sim` runs the load bench at tt (about 45 minutes on one core) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On a clean clone of commit 9089be8 it took 7,233 s (121 minutes) on this machine (run 1), over both the 60 minutes aimed at and the 120 minutes that CI allows. Two things made that run long. Its interleave run at slow_cold searched above the VCO's capped ceiling until its 45-minute budget ended (design failures, interleave target above the capped ceiling), and other runs shared the machine for its last 40 minutes. Its longest whole-circuit run, the step at slow_cold, took 5,788 s. With the present decks that run is 0.5 us longer and sets the wall time of CI near 100 minutes, an estimate that no clean-clone run of the present commit has confirmed.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On a clean clone of commit 9089be8 it took 7,233 s (121 minutes) on this machine (run 1), over both the 60 minutes aimed at and the 120 minutes that CI allows. Two things made that run long. Its interleave run at slow_cold searched above the VCO's capped ceiling until its 45-minute budget ended (design failures, interleave target above the capped ceiling), and other runs shared the machine for its last 40 minutes. Its longest whole-circuit run, the step at slow_cold, took 5,788 s. With the present decks that run is 0.5 us longer and took 5,918 s (run 2), so it sets the wall time of CI near 100 minutes, an estimate that no clean-clone run of the present commit has confirmed.
 
 A whole-circuit run takes one time step for about 800 transistors. The decks cap the step at 100 ps, because a kit flip-flop stops ngspice when a longer step reaches its clock edge, and run at chgtol 1e-15 C. Once the pump runs, a simulated microsecond costs 8.2 CPU minutes at tt (load run of run 1, design note, simulation), against 9.5 before and a target of 7. CI runs every whole-circuit bench at every corner that its rows name, and `make heavy` runs each of them at all three corners, one run a core.
 
