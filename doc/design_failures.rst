@@ -126,7 +126,7 @@ Slow heavy-load tail with the old VCO gain
    With the five-transistor OTA and the VCO's old 200 kOhm degeneration, the load runs at slow_cold were still rising at their end: 1.981 V at 4.25 us, moving by 9.9 mV/us, at -40 C, and 1.969 V, moving by 11 mV/us, at 125 C, with vctrl falling by only about 30 mV/us (schematic, runs build/r1/load-slow_cold and build/r1/load-sh). The loop model had put the crossover there at 0.15 MHz. The VCO's gain now rises with its rate, which lifts that crossover to 0.44 MHz (design note, loop model), and the output_slow_hot run is 6 us long.
 
 Step refused at fast_hot for too few periods
-   At fast_hot and 0.1 mA the cell rate is about 2 MHz, so the microsecond before the step held fewer than three cell periods and the step measurement refused the run (run build/r1/step-fast_hot). The span before the step is now 1.5 us. In that run the 0.1 mA output also still fell by about 11 mV/us from 3 to 4 us (2.014 to 2.008 V), so the step's pre-step check may refuse it for drift as well.
+   At fast_hot and 0.1 mA the cell rate is about 2 MHz, so the microsecond before the step held fewer than three cell periods and the step measurement refused the run (run build/r1/step-fast_hot). The span before the step is now 1.5 us. In that run the 0.1 mA output also still fell by about 11 mV/us from 3 to 4 us (2.014 to 2.008 V). With the step at 4.5 us the fast_hot run is accepted and settles in 1.06 us (schematic, run build/r2/step-fast_hot).
 
 Heavy-load gm boost in the OTA
    The plant's gain falls about tenfold from 0.1 to 0.5 mA at slow_cold, so with one gm the crossover there sits far below the 0.3 MHz aimed at. A PMOS on vdd with its gate on vctrl, mirrored four to one into the OTA's tail, raised gm from 15 to 37 uS where vctrl is low, and the loop model gave 0.54 MHz at slow_cold and 0.5 mA with 51.4 degrees at worst (model/loop.py with the figures of runs build/final6/comp-CORNER and build/final/ota_ac-CORNER). It made the OTA eight transistors where the specification asks for a five-transistor OTA, drew up to 44 uA while vctrl sat low at start-up, and its mirror's delay read as negative capacitance on vctrl. It was taken out before any whole-circuit run. Without it the model gives about 0.15 MHz there, and the extra gain is sought in a VCO gain that rises with its rate.

@@ -207,7 +207,6 @@ def test_step_without_a_settled_span_before_it_fails(tmp_path):
         measure.step_figures(table, 0.5e-6)
 
 
-
 def test_step_settled_span_from_the_command_line(tmp_path):
     time = np.linspace(0, 9e-6, 9 * 16000 + 1)
     # rising by 40 mV/us until 1.0 us, flat from there to the step at 2 us
@@ -218,6 +217,7 @@ def test_step_settled_span_from_the_command_line(tmp_path):
     assert measure.main(command + ["--settled", "1.5e-6"]) == 1
     with pytest.raises(SystemExit):
         measure.main(command + ["--settled", "1.5 us"])
+
 
 # Ramp and idle benches
 
