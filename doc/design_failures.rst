@@ -68,6 +68,9 @@ Ceiling reference slow to start
 Ring stalled at fast_hot when enabled at the ceiling
    Without a capacitor on the replica gate, nstarve kicked the gate up by 130 mV through XCEIL when en rose with vctrl at 0 V. The ring started at about twice the ceiling and at fast_hot settled onto its balance point within 15 ns, with every ring node near 0.77 V and no clk edge in the next 300 ns (schematic, scratch run build/scratch/runs/wave_v9_fh). 0.1 pF on the gate cuts the kick to a rate 1 to 2 % fast that fades in about 100 ns.
 
+en released at the end of a fast supply ramp
+   With vin and vdd ramped from 0 V in 1 us and en released at the end of the ramp, the ceiling reference has not settled when the ring starts, so the ring starts far above its ceiling. At fast devices and 125 C, at 1.32 V and at 1.14 V, it gave a few clk edges and then stalled at its balance point, as in the failure above. done then never counts its four edges, pre_on stays high, and the precharge switch holds the output at vin with 0.5 mA drawn. At tt with no load the same early en let the output overshoot far past the 3 % of the start-up row. With en held low 0.5 us after the ramp, every one of these cases starts. No bench released en that early after a fast ramp, so none showed it. The circuit is unchanged, and the README asks for en low for at least 0.5 us after vin and vdd reach their level.
+
 Cliff check lost its reference at fast_hot
    With the reference alone the fast_hot ceiling was 95 MHz. The vco bench takes the gain for its check at the stop from 30 MHz up to 90 % of the rate at vctrl = 0.35 V, so that range ended at 86 MHz, the mean gain fell from 344 to 292 MHz/V, and the rate 20 mV below the stop, 6.45 MHz and no faster than before, failed the check (run build/vco2_fh). A thick-oxide NMOS beside XCEIL now lifts the fast_hot ceiling to 147 MHz, and the rate 20 mV below the stop, 6.48 MHz, passes against a limit of 7.07 MHz (run build/vco5_fh).
 
@@ -111,7 +114,7 @@ Trapezoidal ringing in the switch currents
    With the trapezoidal method, chgtol 1e-15 C and the 100 ps cap, the load run at fast_hot took 1,032 CPU s against 2,909 s in the CI run on commit 059e709, and its output, ripple and efficiency agreed within 1 mV, 0.2 mV and 0.1 % (schematic, run build/s25/s26-Y2fh). Its reverse charge read 10.3 % against 1.75 %: the current in an output switch changed sign at 5,894 of its 6,943 points in the measured 0.5 us, against 151 of 25,295 with gear (run build/s25/V3), which is the trapezoidal rule's ringing on a capacitive branch. The decks use gear.
 
 No-load start-up overshoot
-   The soft start paced the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharged it, over milliseconds (idle bench, run idle_tt). The soft start now lifts the divider tap with a decaying current, so the loop regulates the output along a rising target, and a 0.2 pF feedforward capacitor across the divider removes the tap's 140 ns lag. At no load the output now peaks at 2.018 V (+0.9 %) at tt (run IC3).
+   The soft start paced the VCO, not the output. At no load any VCO rate is too much: at tt the pump started at 2.6 us, the output passed 2.0 V within 0.3 us and stopped at 2.32 V (+16 %), and only the 1 uA divider then discharged it, over milliseconds (idle bench, run idle_tt). The soft start now lifts the divider tap with a decaying current, so the loop regulates the output along a rising target, and a 0.2 pF feedforward capacitor across the divider removes the tap's 140 ns lag. With that change the no-load output peaked at 2.018 V (+0.9 %) at tt (run IC3). The present circuit reads 2.060 V (+3.0 %) at tt in the idle run (schematic, clean-clone CI run on commit 9089be8), high by the loop's light-load offset (below).
 
 Soft start hid the target under vin
    The first sizes of the soft start's source put the target about 0.8 V under vin at tt and slow_cold, and then raised it at about 3 V/us, faster than the loop follows. The source is now 0.25/10 um (0.57 to 0.84 uA), so the target starts near vin, and the ramp capacitor is 0.29 pF, so the target rises over about 1.3 us.

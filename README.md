@@ -1,6 +1,6 @@
 # Geldub
 
-Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turns the 1.2 V core supply into a trimmed 2.0 V rail for up to 0.5 mA, with no inductor. Four cross-coupled (Favrat) doubler cells run 45 degrees apart, and their output switches are driven so that each conducts only while its bottom plate is high, which stops reverse current at the phase edges. A five-transistor OTA sets the rate of a current-starved ring VCO, divided by two for a 50 % clock, and a ring of four kit latches turns the clock into the eight phases. A soft start lifts the divider tap when the doubler is enabled, so the loop brings the output up along a rising target at every load.
+Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turns the 1.2 V core supply into a 2.0 V rail for loads of up to 0.5 mA, set by a 4-bit trim and with no inductor, though with no load the output sits above 2.0 V (2.060 V at tt, results). Four cross-coupled (Favrat) doubler cells run 45 degrees apart, and their output switches are driven so that each conducts only while its bottom plate is high, which stops reverse current at the phase edges. A five-transistor OTA sets the rate of a current-starved ring VCO, divided by two for a 50 % clock, and a ring of four kit latches turns the clock into the eight phases. A soft start lifts the divider tap when the doubler is enabled, so the loop brings the output up along a rising target at every load.
 
 ```
  vref ──────────────┐                                 ┌──────────── vout (2.0 V, 0 to 0.5 mA)
@@ -26,10 +26,11 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 | well minus gate (DR4) | at most 0.1 V | 0.012 V | 0.012 V | | load, 2 |
 | output error at slow devices, 1.14 V, 125 C | within 3.5 % | | -0.52 % | | load, 2 |
 | no-load input current | at most 200 uA | 9.7 uA (output 2.060 V) | | | idle, 1 |
+| output at no load, code 8 | within 1.5 % after trim | 2.060 V (+3.0 %), fails | fails | | idle, 1 (tt) |
 | step: back within 1 % | at most 5 us | 1.00 us | 1.26 us | 1.06 us | step, 2 |
 | step: overshoot | at most 3 % | 0.0002 % | 0.0016 % | 0.0007 % | step, 2 |
 | step: ringing about the tail | at most 4 mV | 0.01 mV | 0.02 mV | 0.01 mV | step, 2 |
-| step: droop (printed) | | 143 mV | 150 mV | 183 mV | step, 2 |
+| step: droop of the cycle-averaged output (printed) | | 143 mV | 150 mV | 183 mV | step, 2 |
 | start-up to 1.96 V | at most 25 us | 11.8 us | 12.3 us | 11.8 us | ramp, 1 |
 | start-up overshoot | at most 3 % | 0.04 % | 0.17 % | 0.02 % | ramp, 1 |
 | lowest top plate at start-up (DR6) | at least -0.3 V | -0.001 V | 0.000 V | -0.004 V | ramp, 1 |
@@ -52,6 +53,24 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 The switch timing rows give the smallest of the four edge margins (output switch off and on, charge switch off and on) at each corner. The charge-switch row binds at slow_cold only, where the switch has its highest threshold.
 
 At every corner the doubler starts into its 0.5 mA load, drawn by a MOS-mirror sink from power-up, and regulates within 0.35 % of 2.0 V (load, run 2); slow devices at 1.14 V and 125 C give 1.9895 V (-0.52 %) with the VCO well below its ceiling. After the load step the output is back within 1 % in about 1 us at every corner, with no overshoot or ringing to speak of. The loop model gives 51.8 degrees of phase margin at worst and a crossover of 0.44 MHz at slow_cold and 0.5 mA (design note, loop model), but signoff does not run the model yet. The open list holds what is not met: the one-cell start-up slice at 125 C, which ends at 1.993 V against 2.0 V with a clk above the VCO's ceiling there, the charge switch's gate length at fast devices (review finding R4), and the rows of the model and the logic. The stretch target of 75 % efficiency is missed at every corner (69.8 % at tt).
+
+The step droop is the final output less the lowest mean of the output over one cell period after the step. At the 0.1 mA rate a cell period is about as long as the dip itself, so the raw output dips further than the table shows. No row binds the droop.
+
+With no load the loop runs in bursts. The OTA holds vfb above vref by the error it needs to keep vctrl at the VCO's stop against the clamp's current (design failures, light-load offset of the loop), so the output sits above 2.0 V. With code 8 it reads 2.060 V at tt in the idle run, and it misses the 1.5 % of the trimmed-error row at tt and at slow_cold. A trim code picked at 0.5 mA leaves that error in place.
+
+## Pins and operating conditions
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vin | supply | 1.14 to 1.32 V | pump supply (plate drivers, charge and precharge switches) |
+| vdd | supply | as vin | bias, OTA, VCO and phase generator, tied to vin on the chip |
+| vss | ground | 0 V | ground and substrate |
+| vout | output | 2.0 V | regulated rail for up to 0.5 mA, tied to vin while en is low |
+| vref | input | 0.8 V | reference, high impedance (the benches drive it through 10 kOhm) |
+| en | input | vdd logic | high runs the pump, low stops the VCO and ties vout to vin |
+| trim0 to trim3 | input | vdd logic | static output trim, code 8 nominal |
+
+The doubler works from -40 to 125 C. en must stay low for at least 0.5 us after vin and vdd reach their level. If it rises sooner after a fast supply ramp, the VCO's ceiling reference has not settled, and at fast devices and 125 C the ring can start above its ceiling and stall, which leaves the output at vin. An unloaded output started that early overshoots. The ramp bench, the specification's start-up case, releases en at the end of its 10 us supply ramp with 4 kOhm on vout, and the doubler starts there at every corner.
 
 ## Running it
 
