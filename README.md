@@ -70,7 +70,7 @@ With no load the loop runs in bursts. The OTA holds vfb above vref by the error 
 | en | input | vdd logic | high runs the pump, low stops the VCO and ties vout to vin |
 | trim0 to trim3 | input | vdd logic | static output trim, code 8 nominal |
 
-The doubler works from -40 to 125 C. en must stay low for at least 0.5 us after vin and vdd reach their level. If it rises sooner after a fast supply ramp, the VCO's ceiling reference has not settled, and at fast devices and 125 C the ring can start above its ceiling and stall, which leaves the output at vin. An unloaded output started that early overshoots. The ramp bench, the specification's start-up case, releases en at the end of its 10 us supply ramp with 4 kOhm on vout, and the doubler starts there at every corner.
+The operating range is 1.14 to 1.32 V and -40 to 125 C. en must stay low for at least 0.5 us after vin and vdd reach their level. If it rises sooner after a fast supply ramp, the VCO's ceiling reference has not settled, and at fast devices and 125 C the ring can start above its ceiling and stall, which leaves the output at vin. An unloaded output started that early overshoots. The ramp bench, the specification's start-up case, releases en at the end of its 10 us supply ramp with 4 kOhm on vout, and the doubler starts there at every corner.
 
 ## Running it
 
