@@ -69,7 +69,7 @@ Ring stalled at fast_hot when enabled at the ceiling
    Without a capacitor on the replica gate, nstarve kicked the gate up by 130 mV through XCEIL when en rose with vctrl at 0 V. The ring started at about twice the ceiling and at fast_hot settled onto its balance point within 15 ns, with every ring node near 0.77 V and no clk edge in the next 300 ns (schematic, scratch run build/scratch/runs/wave_v9_fh). 0.1 pF on the gate cuts the kick to a rate 1 to 2 % fast that fades in about 100 ns.
 
 en released at the end of a fast supply ramp
-   With vin and vdd ramped from 0 V in 1 us and en released at the end of the ramp, the ceiling reference has not settled when the ring starts, so the ring starts far above its ceiling. At fast devices and 125 C, at 1.32 V and at 1.14 V, it gave a few clk edges and then stalled at its balance point, as in the failure above. done then never counts its four edges, pre_on stays high, and the precharge switch holds the output at vin with 0.5 mA drawn. At tt with no load the same early en let the output overshoot far past the 3 % of the start-up row. With en held low 0.5 us after the ramp, every one of these cases starts. No bench released en that early after a fast ramp, so none showed it. The circuit is unchanged, and the README asks for en low for at least 0.5 us after vin and vdd reach their level.
+   With vin and vdd ramped from 0 V in 1 us and en released at the end of the ramp, the ceiling reference has not settled when the ring starts, so the ring starts far above its ceiling. At fast devices and 125 C, at 1.32 V and at 1.14 V, it gave a few clk edges and then stalled at its balance point, as in the failure above. done then never counts its four edges, pre_on stays high, and the precharge switch holds the output at vin with 0.5 mA drawn. At tt with no load the same early en let the output overshoot far past the 3 % of the start-up row. With en held low 0.5 us after the ramp, every one of these cases starts. These runs are not among the project's benches and their waveforms are not kept. No bench of the project releases en that early after a fast ramp, so none showed it. The circuit is unchanged, and the README asks for en low for at least 0.5 us after vin and vdd reach their level.
 
 Cliff check lost its reference at fast_hot
    With the reference alone the fast_hot ceiling was 95 MHz. The vco bench takes the gain for its check at the stop from 30 MHz up to 90 % of the rate at vctrl = 0.35 V, so that range ended at 86 MHz, the mean gain fell from 344 to 292 MHz/V, and the rate 20 mV below the stop, 6.45 MHz and no faster than before, failed the check (run build/vco2_fh). A thick-oxide NMOS beside XCEIL now lifts the fast_hot ceiling to 147 MHz, and the rate 20 mV below the stop, 6.48 MHz, passes against a limit of 7.07 MHz (run build/vco5_fh).

@@ -1,7 +1,7 @@
 Geldub design note
 ==================
 
-Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for loads of up to 0.5 mA. With no load the output sits above 2.0 V, at 2.060 V at tt in the idle run (clean-clone CI run on commit 9089be8), by the loop's light-load offset (design failures). Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run or bench that made it. At tt and 0.5 mA the doubler regulates at 1.999 V with 8.0 mV of ripple and 70.3 % efficiency, and at fast_hot at 1.992 V with 16.8 mV and 67.1 % (load bench, clean-clone CI run on commit 059e709). At slow_cold the loop's slow tail is still open.
+Geldub doubles the 1.2 V core supply into a regulated 2.0 V rail for loads of up to 0.5 mA. With no load the output sits above 2.0 V, by the loop's light-load offset (design failures). Four Favrat cells, each a cross-coupled pair of flying capacitors, run 45 degrees apart, so eight packets reach vout in every cell period. The rate of the pump is the only thing the loop controls: a five-transistor OTA compares a tap of the rhigh divider with vref and sets the current of a starved ring VCO, and the phase generator turns the VCO into the eight phases. Every figure below is from the schematic (no block is drawn yet) and names the run or bench that made it. At tt and 0.5 mA the doubler regulates at 1.999 V with 8.0 mV of ripple and 70.3 % efficiency, and at fast_hot at 1.992 V with 16.8 mV and 67.1 % (load bench, clean-clone CI run on commit 059e709). At slow_cold the loop's slow tail is still open.
 
 Power stage
 -----------

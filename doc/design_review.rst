@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
      - With en released at 0.5 us into a 10 us supply ramp, the latches, the done flop and the VCO's toggle flop would come up in arbitrary states, done could skip the precharge, and the soft start's ramp would follow vdd and never lift the target.
      - serious
      - No circuit change. en must stay low for at least 0.5 us after vin and vdd reach their level (README, pins and operating conditions). Released sooner after a fast ramp, the VCO can stall at fast devices and 125 C, leaving the output at vin, and an unloaded output overshoots.
-     - ramp bench (startup and startup_top_plate rows) at every corner.
+     - ramp bench (startup and startup_top_plate rows) at every corner; the fixture's whole-circuit runs (supplies in 20 ns, en from 0.5 us).
    * - V2
      - The VCO's ceiling is quoted at vctrl = 0, while the OTA's output cannot go much below 0.3 V. At slow_cold a VCO near 159 MHz at vctrl = 0.35 V meets 160 MHz at 0.5 mA with no margin.
      - serious

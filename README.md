@@ -56,7 +56,7 @@ At every corner the doubler starts into its 0.5 mA load, drawn by a MOS-mirror s
 
 The step droop is the final output less the lowest mean of the output over one cell period after the step. At the 0.1 mA rate a cell period is about as long as the dip itself, so the raw output dips further than the table shows. No row binds the droop.
 
-With no load the loop runs in bursts. The OTA holds vfb above vref by the error it needs to keep vctrl at the VCO's stop against the clamp's current (design failures, light-load offset of the loop), so the output sits above 2.0 V. With code 8 it reads 2.060 V at tt in the idle run, and it misses the 1.5 % of the trimmed-error row at tt and at slow_cold. A trim code picked at 0.5 mA leaves that error in place.
+With no load the loop runs in bursts. The OTA holds vfb above vref by the error it needs to keep vctrl at the VCO's stop against the clamp's current (design failures, light-load offset of the loop), so the output sits above 2.0 V. With code 8 it reads 2.060 V at tt (idle bench, schematic, run 1), and it misses the 1.5 % of the trimmed-error row at tt and at slow_cold. A trim code picked at 0.5 mA leaves that error in place.
 
 ## Pins and operating conditions
 
@@ -81,7 +81,7 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `make sim` runs the load bench at tt (about 45 minutes on one core) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On a clean clone of commit 9089be8 it took 7,233 s (121 minutes) on this machine (run 1), over both the 60 minutes aimed at and the 120 minutes that CI allows. Two things made that run long. Its interleave run at slow_cold searched above the VCO's capped ceiling until its 45-minute budget ended (design failures, interleave target above the capped ceiling), and other runs shared the machine for its last 40 minutes. Its longest whole-circuit run, the step at slow_cold, took 5,788 s. With the present decks that run is 0.5 us longer and took 5,918 s (run 2), so it sets the wall time of CI near 100 minutes, an estimate that no clean-clone run of the present commit has confirmed.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On a clean clone of commit fa01d6c, whose decks are the present ones, `make test` took 6,376 s (106 minutes) on this machine, with an empty HOME. That is under the 120 minutes that CI allows but over the 90 minutes aimed at. Its longest run was the step at slow_cold (5,532 s of ngspice analysis). The run of slow devices at 125 C (3,822 s) waited for a free core and ended last, about 14 minutes after the step.
 
 A whole-circuit run takes one time step for about 800 transistors. The decks cap the step at 100 ps, because a kit flip-flop stops ngspice when a longer step reaches its clock edge, and run at chgtol 1e-15 C. Once the pump runs, a simulated microsecond costs 8.2 CPU minutes at tt (load run of run 1, design note, simulation), against 9.5 before and a target of 7. CI runs every whole-circuit bench at every corner that its rows name, and `make heavy` runs each of them at all three corners, one run a core.
 
