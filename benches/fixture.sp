@@ -3,17 +3,11 @@
 * operating point nor from .ic. The supplies come up in 20 ns and en is held low
 * for 0.5 us, as a host's power-on reset would, while the precharge switch brings
 * vout to vin. A deck may take en low again from t_en_fall to t_en_back.
-* Decks run with gear at reltol 1e-3 and chgtol 1e-15 C (the project's 1e-16 C
-* is for the block benches), and cap the step at 100 ps.
-* The cap is what keeps the kit's flip-flops safe: a sg13g2_dfrbp_1 toggle alone,
-* clocked through two kit inverters from a sine, stopped with "timestep too
-* small" under a 1 ns cap with every method and tolerance tried, under 200 ps
-* with two of five, and ran through at 100 and 50 ps with all (design failures,
-* flip-flops under a long step). Within the cap chgtol 1e-15 C makes a pumping
-* microsecond about 1.7 times cheaper than 1e-16 C with a 50 ps cap, and the
-* load figures agree. ngspice's default of 1e-14 C was three times cheaper, but
-* it stopped a step run at tt at 4.63 us and a ramp run at slow_cold at 11.19 us
-* (design note, simulation).
+* Decks run with gear at reltol 1e-3 and chgtol 1e-15 C (the block benches keep
+* the project's 1e-4 and 1e-16 C), and cap the step at 100 ps, because a longer
+* step that reaches a fast clock edge can stop ngspice with "timestep too small".
+* reltol 2e-3 with chgtol 3e-15 C is 1.3 to 1.7 times cheaper, but it stopped
+* the load, step and ramp runs at tt that way (design note, simulation).
 .param t_supply=20n t_en_rise=0.5u t_en_fall=1 t_en_back=2
 
 Vvin vin_supply 0 pwl(0 0 {t_supply} {vdd})

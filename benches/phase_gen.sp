@@ -1,6 +1,11 @@
 Phase generator at 64 MHz: plate-edge spacing, non-overlap margins, precharge count, en-off order, power
 .include ../spice/phase_gen.spice
 
+* The whole-circuit decks' tolerances: at tt the spacing error moved by 0.01
+* degrees and the en-off margin by 0.07 ns against the project's 1e-4 and
+* 1e-16 C, in a third of the time (design note, simulation)
+.option reltol=1e-3 chgtol=1e-15
+
 * supplies: the block alone on vdd, bench stand-ins on their own source
 Vdd vsup 0 {vdd}
 Rdd vsup vdd 1

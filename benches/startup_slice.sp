@@ -3,6 +3,11 @@ startup_slice: one switch cell and its plate driver starting into a quarter of t
 .include ../spice/cap_driver.spice
 .include ../spice/precharge.spice
 
+* The whole-circuit decks' tolerances: at slow_cold and -40 C the output moved
+* by 0.3 mV against the project's 1e-4 and 1e-16 C, in under half the time
+* (design note, simulation)
+.option reltol=1e-3 chgtol=1e-15
+
 .param t_supply=20n t_en=0.5u
 .param t_clk=6.25n
 .param t_edge={t_en+2n}

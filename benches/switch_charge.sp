@@ -2,6 +2,11 @@ switch_charge: one switch cell and its plate driver against a held 2.0 V output
 .include ../spice/switch_cell.spice
 .include ../spice/cap_driver.spice
 
+* The whole-circuit decks' tolerances: at tt the charge-end voltage moved by
+* 0.1 mV and the hv stress by 11 mV against the project's 1e-4 and 1e-16 C, in
+* a quarter of the time (design note, simulation)
+.option reltol=1e-3 chgtol=1e-15
+
 .param period=20n
 .param reservoir_side=21.6u
 .param boost_side=12u

@@ -8,6 +8,9 @@ switch_timing: edge margins of the output and charge switches against their bott
 * ceiling, where the margins are smallest. The run is made twice, with vout held
 * at 2.0 V and with vout held at vin as at start-up, where the kick and the
 * output-switch shifters have the least swing.
+* It runs at the whole-circuit decks' tolerances, three times cheaper than the
+* project's 1e-4 and 1e-16 C: at tt the eight margins agreed within 0.01 ns.
+.option reltol=1e-3 chgtol=1e-15
 
 * supplies
 Vsupply supply 0 {vdd}

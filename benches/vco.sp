@@ -2,6 +2,12 @@ VCO rate against vctrl, stop point, clamp, power
 .include ../spice/vco.spice
 .include ../spice/bias.spice
 
+* The decks' charge tolerance with the project's reltol: at tt the ceiling read
+* 0.3 % lower and the stop and clamp the same against 1e-16 C, in two thirds of
+* the time. reltol 1e-3 read the rates 1 % low and stopped three transients
+* (design note, simulation).
+.option chgtol=1e-15
+
 * supplies
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1

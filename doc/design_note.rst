@@ -203,9 +203,9 @@ Loop model
    How the result depends on K_vco: scaling every K_vco by 0.8 and 1.25 gives a worst margin of 53.3 and 48.6 degrees, a crossover at slow_cold and 0.5 mA of 0.32 and 0.66 MHz, and a slowest tail of 0.80 and 0.62 us (`python3 model/loop.py --kvco-scale 0.8` and 1.25). A new VCO needs its vco run in model/figures.toml and `python3 model/loop.py`. The model's controller, gm and the vctrl node, was checked against an AC run of the OTA, the compensation and the running VCO for the loop of the first rework: from 0.5 to 1.5 MHz the model lagged the run by 1 to 7 degrees, and its gain was 5 to 17 % from the run (hand runs, build/explore/ctl2_CORNER.sp); that check has not been repeated for the present VCO.
 
 VCO
-   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a kit toggle flop (sg13g2_dfrbp_1, reset by en) divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The control current passes a 52 kOhm rppd degeneration resistor (XRDEG, 100 um) and a 4 um control PMOS (XCTL) in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias (XOFF), just above its threshold, draws about 2.3 uA through XRDEG at fast_hot and little elsewhere, which lowers the curve there by its drop and keeps the stop under the clamp, while the rate still falls softly to the stop at every corner. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
+   A three-stage current-starved ring, whose current a PMOS referenced to vdd sets, runs at twice the clk rate, and a toggle flop divides it, so clk has 50 % duty whatever the rise and fall delays of the starved stages, and kit-cell edges through sg13g2_buf_2. The flop is the project's own, a static master-slave flop of transmission gates reset by en (24 transistors), with its junctions and an estimated wire load on every inner node, because with the kit's sg13g2_dfrbp_1 the whole-circuit runs stopped at its clock edges (design failures, kit divider flop at looser tolerances). The control current passes a 52 kOhm rppd degeneration resistor (XRDEG, 100 um) and a 4 um control PMOS (XCTL) in weak inversion. Every starve mirror is built from 0.3/0.5 um fingers with its ratio set by finger count, so the NMOS and PMOS stage currents track into weak inversion and the ring swings rail to rail down to its stop. A keeper, switched by ring2, holds ring1 up while ring2 is low, so the ring parks where the stage current meets the keeper, and the NAND to the toggle flop takes ring2, which the keeper drives rail to rail. A thick-oxide NMOS on nbias (XOFF), just above its threshold, draws about 2.3 uA through XRDEG at fast_hot and little elsewhere, which lowers the curve there by its drop and keeps the stop under the clamp, while the rate still falls softly to the stop at every corner. A PMOS follower clamps vctrl above the stop, so a light load parks the VCO without winding the OTA far past it.
 
-   The ceiling limits the control current itself. An NMOS (XCEIL) sits between the control PMOS and the diode of the starve mirror, with its gate on a replica stack of one XCEIL finger over one diode finger. Below the ceiling it is in triode and passes the control current. At the ceiling it saturates at twice the replica current and the control PMOS drops into triode, so the rate stays on its gain slope to within a few percent of the ceiling. The first cut limited the current with a PMOS in series with the degeneration resistor, which bends the curve over about nUT/R of current, so its ceiling was a soft shoulder that the OTA never reached at tt. The replica current is a Vgs/R current (a moderate-inversion NMOS over 680 um of rppd, 1.0 uA at tt) less a copy of the bias current (0.61 uA at tt). The ring needs the most current per MHz at slow_cold, where the bias current is smallest, so the difference rises where it is needed. A thick-oxide NMOS beside XCEIL, whose gate sees nbias less nstarve, adds current at fast_hot only, where the ring is slow too. With the shorter XRDEG the ceiling sits 2 to 4 MHz higher than with the old 200 kOhm. The references draw about 1.7 uA more than before, and the block has 85 transistors and two MIM capacitors, one for the stability of the Vgs/R loop and one that holds the replica gate when en rises (design failures, VCO limit reference rang and ring stalled at fast_hot).
+   The ceiling limits the control current itself. An NMOS (XCEIL) sits between the control PMOS and the diode of the starve mirror, with its gate on a replica stack of one XCEIL finger over one diode finger. Below the ceiling it is in triode and passes the control current. At the ceiling it saturates at twice the replica current and the control PMOS drops into triode, so the rate stays on its gain slope to within a few percent of the ceiling. The first cut limited the current with a PMOS in series with the degeneration resistor, which bends the curve over about nUT/R of current, so its ceiling was a soft shoulder that the OTA never reached at tt. The replica current is a Vgs/R current (a moderate-inversion NMOS over 680 um of rppd, 1.0 uA at tt) less a copy of the bias current (0.61 uA at tt). The ring needs the most current per MHz at slow_cold, where the bias current is smallest, so the difference rises where it is needed. A thick-oxide NMOS beside XCEIL, whose gate sees nbias less nstarve, adds current at fast_hot only, where the ring is slow too. With the shorter XRDEG the ceiling sits 2 to 4 MHz higher than with the old 200 kOhm. The references draw about 1.7 uA more than before, and the block has 75 transistors and two MIM capacitors, one for the stability of the Vgs/R loop and one that holds the replica gate when en rises (design failures, VCO limit reference rang and ring stalled at fast_hot).
 
    The gain now rises with the rate. The loop's crossover at slow_cold and 0.5 mA is set by the VCO gain there, and with a 200 kOhm XRDEG the gain was nearly flat, so the model put that crossover at 0.150 MHz while the margin at fast_hot and 0.1 mA was 51.2 degrees. With 52 kOhm the resistor is about the 1/gm of XCTL at the slow_cold 0.5 mA rate, so above a few tenths of a uA the gain follows the control current, while near the stop it is the weak-inversion slope of XCTL at a few tens of nA. XCTL is eight times narrower than before, and its larger Vsg takes the place of the drop that the old resistor gave near the stop, so the stops and the 0.1 mA points sit at or below their old vctrl. XOFF used to draw from ctl_drain. There it held the control current near 0.4 uA at the fast_hot stop, where XCTL then had a high gm, and a shorter resistor would have raised the gain near that stop as much as at the top (design failures, shorter XRDEG alone). On ctl_src it shifts the curve and leaves the ring current alone, and it is twice as wide to give the same shift over the shorter resistor.
 
@@ -278,61 +278,19 @@ Phase generator
 Simulation
 ----------
 
-Whole-circuit runs take one time step for about 800 transistors and 21 resistors, and nearly all of a run's CPU time is device evaluation, so the cost goes with the devices evaluated at every step times the time points. Every run starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree (build/lead where no other folder is given), run by hand with signoff's corner headers; they are not committed.
+Whole-circuit runs take one time step for about 840 transistors and 21 resistors, and nearly all of a run's CPU time is device evaluation: on a slice of a load run, perf put about 70 % of the CPU time in the PSP103 model's own code, at about 8.6 ms a Newton iteration. The cost goes with the time points, and under the 100 ps cap a run takes at least 10,000 of them a simulated microsecond. Every deck but the ramp starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree, made with `signoff sim` or by hand with signoff's corner headers; they are not committed.
 
 Convergence
-   Runs used to stop with "timestep too small" at a clk edge, more often the looser the tolerance. The cause is a kit flip-flop whose clock edge a long step reaches. A sg13g2_dfrbp_1 toggle alone, clocked through two kit inverters from a sine, stops within 2.1 us under a 1 ns step cap with gear or trapezoidal integration and with chgtol from 1e-14 to 1e-16 C, under 200 ps with two of five settings, and runs through under 100 ps and 50 ps with all of them (runs build/s26/ff/run_*); the VCO alone stops the same way, and runs through with its divider flop replaced by an inverter (runs build/s26/vv/run_*). A clock from a pulse source hides the fault, because its edges are breakpoints. The earlier cure, chgtol = 1e-16 C, worked by keeping every step short near a femtofarad node's edge. The whole-circuit decks now cap the step at 100 ps with chgtol 1e-15 C; the block benches keep the project's 1e-16 C. The VCO alone ran 10 us at each corner, at its 0.1 and 0.5 mA control voltages, with no stop at chgtol 1e-15 or 1e-14 under the 100 ps cap (runs build/s26/vl/run_*), but in the whole circuit ngspice's default of 1e-14 C stopped a step run at tt at 4.63 us and a ramp run at slow_cold at 11.19 us, 1 us after en (runs build/s26/k/step-tt and ramp-slow_cold), where 1e-15 C ran the same ramp through (run build/s26/t/ramp-slow_cold, to 13.5 us).
+   A whole-circuit run stops with "timestep too small" when a long time step reaches a fast clock edge, so the decks cap the step at 100 ps and run gear at reltol 1e-3 and chgtol 1e-15 C (benches/fixture.sp). The VCO's divider is the project's own flop with its inner junctions and wire loads (VCO). Looser tolerances, reltol 2e-3 with chgtol 3e-15 C, were 1.2 to 1.7 times cheaper but stopped the load, step and ramp runs at tt on a divider clock edge, and a 200 or 300 ps cap stopped the load run at slow_cold at those tolerances (design failures, kit divider flop at looser tolerances). The block benches keep the project's 1e-4 and 1e-16 C, except switch_timing, which runs at the decks' tolerances: its eight margins agreed within 0.01 ns at tt and slow_cold, in about a third of the time (runs build/tol/st-tt and st-sc against build/h/blocks). The vco bench at those tolerances read its rates about 1 % low and stopped three of its transients (run build/tol/vco-tt), so it keeps the project's.
+
+Ramp in two parts
+   The ramp bench's 10 us supply ramp holds en low, so nothing switches, yet under the 100 ps cap it took about 4,000 time points and 107 s of analysis for every 0.4 us at slow_cold, some 45 minutes for the whole ramp. benches/ramp.py runs it as a deck of its own under a 10 ns cap (about 1,040 time points and 23 to 32 s at each corner, runs build/h/ramp-CORNER), writes every node's voltage at its end as .ic lines, and starts the second deck, which releases en, from the operating point under them. The nets of the feedback divider's resistor string get no .ic, because KLU cannot hold one there. Joined on one time axis, the two parts give the figures of the uninterrupted run: 1.96 V at 11.81 us at tt and 11.83 us at fast_hot, against 11.8 us at both in one run with the kit's divider flop (README, run 1), with the same lowest top plate and overshoot to the millivolt and the hundredth of a percent.
+
+Runs in CI
+   CI holds 120 minutes on 8 cores, and its runs go out in the order of the rows, each on a core of its own. With eight runs sharing the machine, one thread each, the longest runs take about 100 minutes (load at slow_cold), 85 (load at tt), 65 (en_toggle at fast_hot), 60 (load at fast_hot and the ramp's second part at tt), 45 (restep) and 15 (idle), estimated from the runs of this section; the ramp's second part took 4,593 s of analysis at tt and 3,034 s at fast_hot for its 4 us (runs build/h/ramp-tt and ramp-fast_hot, with ten to eleven runs sharing eight cores). The block benches' runs each take 7 to 34 minutes with ten or eleven sharing (run build/h/blocks), the vco bench the longest. A whole step run needs more than CI can hold: with the kit's flop it took 96 minutes at slow_cold on a core 1.64 times faster (clean-clone CI run of commit fa01d6c), and the load run at slow devices and 125 C about 100 minutes at 7 us. So the step bench and the 125 C load run (the load_hot bench) have a one-minute budget that ends every run, and their rows stand on the open list with the figures of whole runs made outside CI. The wall time of the whole CI run is in the README.
 
 Speed
-   In the clean-clone CI run on commit 9089be8 the load run at tt took 1,958 s of analysis for 4.5 us (98,681 accepted and 33,609 rejected time points, ngspice's rusage), that is 8.2 CPU minutes a pumping microsecond over its last 4 us, against 9.5 before the VCO's ceiling was capped and the non-overlap delay moved into the plate driver (run build/s25/s26-Ztt, below). The target of 7 is still missed. The ceiling shortens only the start-up, when the VCO runs at its top rate. The plate-driver change takes 15 delay cells out of every packet's burst of events, which saved 19 % on a pump slice (design failures, non-overlap delay moved into the plate driver). Each whole-circuit run of that CI run, one thread each with eight sharing the machine:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Run
-        - Simulated
-        - Analysis time
-      * - step at tt
-        - 10 us
-        - 3,964 s
-      * - step at slow_cold
-        - 10 us
-        - 5,788 s
-      * - step at fast_hot
-        - 10 us
-        - 2,662 s
-      * - ramp at slow_cold
-        - 14 us
-        - 2,983 s
-      * - ramp at tt
-        - 14 us
-        - 2,514 s
-      * - ramp at fast_hot
-        - 14 us
-        - 1,896 s
-      * - load at slow_cold
-        - 4.5 us
-        - 2,511 s
-      * - load at slow devices, 1.14 V, 125 C
-        - 6 us
-        - 3,571 s
-      * - load at tt
-        - 4.5 us
-        - 1,958 s
-      * - load at fast_hot
-        - 4.5 us
-        - 1,404 s
-      * - en_toggle at fast_hot
-        - 8 us
-        - 1,959 s
-      * - restep at slow_cold
-        - 4.5 us
-        - 1,355 s
-      * - idle at tt
-        - 4 us
-        - 497 s
-
-   The measurements below led to the decks' settings.
+   Measurements that led to gear and the 100 ps cap, made with the kit's divider flop on a core about 1.64 times faster than CI's.
 
    Measured with ngspice's rusage on the load deck at 0.5 mA, one thread, with up to eight runs sharing the machine's cores. CPU minutes a pumping microsecond are the run's CPU time over 4 us:
 
@@ -368,9 +326,9 @@ Speed
         - 
         - 5.4 (1,307 s for 4.5 us, 62,162 accepted and 14,730 rejected points, 314,947 iterations)
 
-   The decks' settings cost 9.5 CPU minutes a pumping microsecond at tt (run s26-Ztt), 1.7 times less than before, and miss the target of 7. Only ngspice's default charge tolerance met it (5.4 minutes, run s26-Ktt), and it stopped two whole-circuit runs (convergence, above). With chgtol 1e-15 the schematic figures agree with the CI run on commit 059e709 (gear, chgtol 1e-16, 50 ps): at tt the output to the last digit (1.999 V), ripple 7.97 against 7.98 mV, efficiency 70.28 against 70.33 % and reverse charge 0.155 against 0.160 %; at fast_hot (run s26-Zfh, 1,481 CPU s against 2,909 s) the output within 0.01 mV, ripple 16.82 against 16.83 mV, efficiency 67.10 against 67.15 % and reverse charge 1.744 against 1.747 %. At slow_cold a pumping microsecond costs about 12 minutes in the ramp run (run build/s26/t/ramp-slow_cold, 3,149 s for 13.5 us, 10 of them before en), and slow devices at 125 C about 11 (run build/s25/s26-Zsc125, 3,915 s for 6 us). In the clean-clone CI run on commit 525e96e `make test` took 4,539 s on 8 cores, against the 60 minutes aimed at: the whole-circuit runs took 4,524 s (ramp at slow_cold), 3,550 s (ramp at tt), 2,744 s (load at slow devices and 125 C), 2,580 s (ramp at fast_hot), 2,352 s (en_toggle at fast_hot), 2,287 s (load at tt), 1,487 s (load at fast_hot) and 514 s (idle at tt), and the load run at slow_cold was ended by its 60-minute budget (design failures, start-up into a constant 0.5 mA at slow_cold).
+   chgtol 1e-15 C under the 100 ps cap cost 9.5 CPU minutes a pumping microsecond at tt (run s26-Ztt), 1.7 times less than before, and missed the target of 7. Only ngspice's default charge tolerance met it (5.4 minutes, run s26-Ktt), and it stopped two whole-circuit runs (convergence, above). With chgtol 1e-15 the schematic figures agree with the CI run on commit 059e709 (gear, chgtol 1e-16, 50 ps): at tt the output to the last digit (1.999 V), ripple 7.97 against 7.98 mV, efficiency 70.28 against 70.33 % and reverse charge 0.155 against 0.160 %; at fast_hot (run s26-Zfh, 1,481 CPU s against 2,909 s) the output within 0.01 mV, ripple 16.82 against 16.83 mV, efficiency 67.10 against 67.15 % and reverse charge 1.744 against 1.747 %. At slow_cold a pumping microsecond costs about 12 minutes in the ramp run (run build/s26/t/ramp-slow_cold, 3,149 s for 13.5 us, 10 of them before en), and slow devices at 125 C about 11 (run build/s25/s26-Zsc125, 3,915 s for 6 us). In the clean-clone CI run on commit 525e96e `make test` took 4,539 s on 8 cores, against the 60 minutes aimed at: the whole-circuit runs took 4,524 s (ramp at slow_cold), 3,550 s (ramp at tt), 2,744 s (load at slow devices and 125 C), 2,580 s (ramp at fast_hot), 2,352 s (en_toggle at fast_hot), 2,287 s (load at tt), 1,487 s (load at fast_hot) and 514 s (idle at tt), and the load run at slow_cold was ended by its 60-minute budget (design failures, start-up into a constant 0.5 mA at slow_cold).
 
-   The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but under a 0.2 ns cap it stopped whole-circuit runs; the decks stay at 1e-3.
+   The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but it stopped whole-circuit runs, with the kit's divider flop under a 0.2 ns cap and under 100 ps, and with the project's flop under 100 ps at tt (convergence, above).
 
 Run lengths
-   en is released at 0.5 us, and the soft start brings the output to its target about 1.5 us later. The load run lasts 6 us and measures its last 0.5 us, because at 4.5 us the output at slow_cold still moved by 4.2 mV/us, above the 2 mV/us that the load measurement accepts (clean-clone CI run on commit 9089be8). Slow devices at 125 C settle last, still moving by 2.06 mV/us at 6 us in that run, so the output_slow_hot row runs the deck for 7 us. The idle run lasts 4 us and measures from 2.5 us. The step run steps the load at 4.5 us. Its measurement refuses a step whose last 1.5 us moves by more than 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot, and with the step at 4 us that check refused tt (-2.7 mV/us) and fast_hot (-5.6 mV/us), where the start-up overshoot still faded until about 3 us (same CI run). The step run ends 6 us after the step, the end of the ringing window. The ramp run releases en at 10.2 us, at the end of the 10 us supply ramp, and lasts 14 us, which leaves a settled last microsecond at every corner (1.96 V crossed 11.8 to 12.3 us after the ramp's start in the same CI run). The restep run removes the load at 2.0 us, brings it back at 3.4 us and ends at 4.5 us. The en_toggle run takes en low at 3.75 us, once the output has settled at fast_hot, holds it low for 1 us, in which the precharge pulls the output down to vin, and runs on to 8 us, 3.25 us after en returns. The wall time of the whole CI run is in the README.
+   en is released at 0.5 us, and the soft start brings the output to its target about 1.5 us later. The load run lasts 6 us and measures its last 0.5 us, because at 4.5 us the output at slow_cold still moved by 4.2 mV/us, above the 2 mV/us that the load measurement accepts. Slow devices at 125 C settle last, still moving by 2.06 mV/us at 6 us, so the output_slow_hot row runs the deck for 7 us. The idle run lasts 4 us and measures from 2.5 us. The step run steps the load at 4.5 us. Its measurement refuses a step whose last 1.5 us moves by more than 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot, and with the step at 4 us that check refused tt (-2.7 mV/us) and fast_hot (-5.6 mV/us), where the start-up overshoot still faded until about 3 us. The step run ends 6 us after the step, the end of the ringing window. The ramp's first part is the 10 us supply ramp; its second part releases en over 200 ns and runs 4 us, to 14 us on the joined axis, which leaves a settled last microsecond at every corner (1.96 V crossed 11.8 to 12.3 us after the ramp's start). The restep run removes the load at 2.0 us, brings it back at 3.4 us and ends at 4.5 us. The en_toggle run takes en low at 3.75 us, once the output has settled at fast_hot, holds it low for 1 us, in which the precharge pulls the output down to vin, and runs on to 8 us, 3.25 us after en returns. These lengths were set from the figures of the clean-clone CI run on commit 9089be8.

@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - C1
      - The VCO's clk reached the counters through a NAND of 0.15/0.5 um devices and one inverter, with edges of about 1 ns, and the runs at reltol = 1e-3 stopped at exactly these edges.
      - serious
-     - clk now comes from a kit toggle flop through sg13g2_buf_2, and every latch and flop of the phase generator hangs on kit-cell outputs. The aborts had a second cause: a kit flip-flop stops the run when a step longer than about 100 to 200 ps reaches its clock edge, even with kit-cell edges (a lone sg13g2_dfrbp_1 behind two kit inverters). The whole-circuit decks cap the step at 100 ps (design failures, flip-flops under a long step).
+     - clk now comes from a toggle flop through sg13g2_buf_2, and every latch and flop of the phase generator hangs on kit-cell outputs. The aborts had a second cause: a flip-flop stops the run when a step longer than about 100 to 200 ps reaches its clock edge, even with kit-cell edges (a lone sg13g2_dfrbp_1 behind two kit inverters). The whole-circuit decks cap the step at 100 ps, and the VCO's divider is the project's own flop with wire loads on its inner nodes (design failures, flip-flops under a long step, and kit divider flop at looser tolerances).
      - phase_gen bench at every corner; every whole-circuit run of CI reaching its end.
    * - C2
      - The start-up peak (+2.6 %) and the lowest top plate (-69 mV) were known at tt only.
@@ -235,5 +235,5 @@ The plan was reviewed before any circuit was built, by reviewers who saw only th
    * - R5
      - The longest runs were expected to exceed the CI aim on their own.
      - minor
-     - Measured rather than estimated. In run 1 the step run at slow_cold took 5,788 s and the ramp run at slow_cold 2,983 s, and CI took 121 minutes, over its 60-minute aim (README, design note, simulation).
-     - README (CI wall time); design note, speed.
+     - Whole step runs and the 125 C load run do not fit CI's 120 minutes; a one-minute budget ends them there, their rows stay open with figures of whole runs (make whole), and the ramp's supply ramp runs under a 10 ns cap.
+     - README (CI wall time); design note, simulation; open list.

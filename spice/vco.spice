@@ -101,7 +101,41 @@ XGPB buf2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 XGNA buf2 ring2 nand_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; twice XGPA for the two-high stack
 XGNB nand_mid en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XGNA
 Xdiv_clk div_clk buf2 vdd vss sg13g2_inv_1
-Xdiv div_q div_qn div_clk div_qn en vdd vss sg13g2_dfrbp_1
+
+* divide-by-two: a static master-slave flop of transmission gates that toggles
+* on the rising edge of div_clk, held with div_q low while en is low. Every
+* inner node carries its junctions and an estimated wire load (below), which
+* the kit's flip-flop netlist lacks; with the kit's flop, whole-circuit runs at
+* looser tolerances stopped at its clock edges (design note, simulation). The
+* divider toggles at twice the clk ceiling, up to 320 MHz, and its stages drive
+* one to three small gates.
+XDCN dclk_b div_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives four transmission-gate gates, edge well under 100 ps
+XDCP dclk_b div_clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; 1.5 times XDCN for even edges
+XDTN dclk dclk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as XDCN
+XDTP dclk dclk_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; as XDCP
+XDRN dreset en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; reset, minimum: it is static
+XDRP dreset en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum inverter
+* master: passes div_qn while div_clk is low, holds while it is high
+XM1N mst_a dclk_b div_qn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; input gate, twice the feedback gate: it sets the node, the feedback only holds it
+XM1P mst_a dclk div_qn vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; as XM1N
+XMIN mst_b mst_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the slave gate
+XMIP mst_b mst_a vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; as XMIN
+XMFN mst_f mst_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; feedback keeper, minimum
+XMFP mst_f mst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feedback keeper, minimum
+XM2N mst_a dclk mst_f vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; closes the master loop while div_clk is high
+XM2P mst_a dclk_b mst_f vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XM2N
+* slave: passes mst_b while div_clk is high, holds through div_qn while it is low
+XS1N slv_a dclk mst_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XM1N
+XS1P slv_a dclk_b mst_b vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; as XS1N
+XS2N slv_a dclk_b div_qn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; closes the slave loop while div_clk is low
+XS2P slv_a dclk div_qn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as XS2N
+* div_q = NOR(slv_a, dreset): low while en is low, else the inverse of slv_a
+XQP1 q_mid slv_a vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; two-high stack, twice XQN1
+XQP2 div_q dreset q_mid vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; as XQP1
+XQN1 div_q slv_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives the buffer and the inverter below
+XQN2 div_q dreset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; reset pull-down
+XQIN div_qn div_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the master input and the slave keeper
+XQIP div_qn div_q vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; as XQIN
 Xclk clk div_q vdd vss sg13g2_buf_2
 
 * wire loads
@@ -115,4 +149,14 @@ Cw10 clamp_gate vss 3f ; local bias net
 Cw11 vctrl vss 20f ; leaves the block to the OTA
 Cw12 en vss 5f ; spreads over the block
 Cw13 nbias vss 20f ; comes from the bias block
+Cw14 dclk vss 1f ; clock net along the flop
+Cw15 dclk_b vss 1f ; clock net along the flop
+Cw16 div_qn vss 1f ; runs back to the master input
+Cw17 div_q vss 0.5f ; local
+Cw18 mst_a vss 0.3f ; local
+Cw19 mst_b vss 0.3f ; local
+Cw20 slv_a vss 0.3f ; local
+Cw21 en_b vss 2f ; reaches the enable switch, the starve hold and the ring
+Cw22 buf2 vss 0.5f ; local
+Cw23 div_clk vss 1f ; to the flop's clock inverter
 .ends vco

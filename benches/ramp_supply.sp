@@ -1,5 +1,11 @@
-Geldub ramp: start-up from zero with a 10 us supply ramp and en released at its end
-.include ../spice/geldub.spice
+Geldub ramp, first part: the supplies ramp from zero over 10 us with en low
+* benches/ramp.py runs this deck in the run's folder, which holds signoff's
+* header (models, corner, options) and cells, and the top level without its
+* includes. Nothing switches while en is low, so the step is capped at 10 ns,
+* not at the 100 ps of the decks that pump (fixture.sp).
+.include header.spice
+.include cells.spice
+.include geldub_top.spice
 
 * Supplies ramp from zero behind 1 ohm
 Vvin vin_supply 0 pwl(0 0 10u {vdd})
@@ -9,8 +15,8 @@ Rvdd vdd_supply vdd 1
 Vref vref_supply 0 {vref}
 Rref vref_supply vref 10k
 
-* The host releases en after its own power-on reset, at the end of the ramp
-Ven en_supply 0 pwl(0 0 10u 0 10.2u {vdd})
+* en is held low by the host through the whole ramp
+Ven en_supply 0 0
 Ren en_supply en 1k
 Rtrim3 vdd_supply trim3 1k
 Rtrim2 trim2 0 1k
@@ -25,13 +31,12 @@ Cload vout 0 10p
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
-+ v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
-+ v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
+save all
 option reltol=1e-3 chgtol=1e-15
-* Tolerances and the 100 ps step cap as in fixture.sp.
-tran 1n 14u 0 100p uic
+tran 1n 10u 0 10n uic
 rusage all
+* Every node at every point, for the end state that starts the second part
+write supply.raw
 let marker = v(xdut.plate_a0)
 let top = v(xdut.top_a0)
 let gate = v(xdut.xsw0.gp_a)
@@ -45,6 +50,6 @@ let top_a3 = v(xdut.top_a3)
 let top_b3 = v(xdut.top_b3)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt vout vin marker gate boost top top_b0 top_a1 top_b1 top_a2 top_b2 top_a3 top_b3
+wrdata supply.txt vout vin marker gate boost top top_b0 top_a1 top_b1 top_a2 top_b2 top_a3 top_b3
 .endc
 .end

@@ -14,7 +14,7 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. Two sets of runs give the figures. The block benches, the ramp, idle, restep and en_toggle runs come from `.ci/run` on a clean clone of commit 9089be8 (run 1), whose decks for those benches are the ones here. The load and step benches were lengthened after run 1 (design note, run lengths) and the interleave bench's slow_cold target was corrected (design failures), and their figures come from `signoff sim` runs of the present decks, one bench at one corner (run 2, build/r2 and build/fix/interleave-sc). The open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. Most figures come from runs with the kit's flip-flop as the VCO's divider, which is now a flop of the project's own (design note, VCO): the block benches and the idle, restep and en_toggle runs from `.ci/run` on a clean clone of commit 9089be8 (run 1), and the load and step runs from `signoff sim` runs of the present decks (run 2, build/r2). The ramp rows and the step rows at fast_hot come from the present circuit with the project's flop (run 3, `signoff sim` runs build/h/ramp-CORNER and build/full/step-fast_hot). With the project's flop the vco bench reads a ceiling of 156.8 MHz at tt (run build/h/blocks). The open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|
@@ -27,13 +27,13 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 | output error at slow devices, 1.14 V, 125 C | within 3.5 % | | -0.52 % | | load, 2 |
 | no-load input current | at most 200 uA | 9.7 uA (output 2.060 V) | | | idle, 1 |
 | output at no load, code 8 | within 1.5 % after trim | 2.060 V (+3.0 %), fails | fails | | idle, 1 (tt) |
-| step: back within 1 % | at most 5 us | 1.00 us | 1.26 us | 1.06 us | step, 2 |
-| step: overshoot | at most 3 % | 0.0002 % | 0.0016 % | 0.0007 % | step, 2 |
-| step: ringing about the tail | at most 4 mV | 0.01 mV | 0.02 mV | 0.01 mV | step, 2 |
+| step: back within 1 % | at most 5 us | 1.00 us | 1.26 us | 1.06 us (run 3) | step, 2 |
+| step: overshoot | at most 3 % | 0.0002 % | 0.0016 % | 0.0008 % (run 3) | step, 2 |
+| step: ringing about the tail | at most 4 mV | 0.01 mV | 0.02 mV | 0.01 mV (run 3) | step, 2 |
 | step: droop of the cycle-averaged output (printed) | | 143 mV | 150 mV | 183 mV | step, 2 |
-| start-up to 1.96 V | at most 25 us | 11.8 us | 12.3 us | 11.8 us | ramp, 1 |
-| start-up overshoot | at most 3 % | 0.04 % | 0.17 % | 0.02 % | ramp, 1 |
-| lowest top plate at start-up (DR6) | at least -0.3 V | -0.001 V | 0.000 V | -0.004 V | ramp, 1 |
+| start-up to 1.96 V | at most 25 us | 11.8 us | 12.3 us | 11.8 us | ramp, 3 |
+| start-up overshoot | at most 3 % | 0.04 % | 0.17 % | 0.02 % | ramp, 3 |
+| lowest top plate at start-up (DR6) | at least -0.3 V | -0.001 V | -0.001 V | -0.004 V | ramp, 3 |
 | lowest top plate when the load returns | at least -0.3 V | | +0.496 V | | restep, 1 |
 | recovery after en low and high at 0.5 mA (DR6) | at most 3 us | | | 1.87 us | en_toggle, 1 |
 | lowest top plate after en low and high (DR6) | at least -0.3 V | | | +0.188 V | en_toggle, 1 |
@@ -52,7 +52,7 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 
 The switch timing rows give the smallest of the four edge margins (output switch off and on, charge switch off and on) at each corner. The charge-switch row binds at slow_cold only, where the switch has its highest threshold.
 
-At every corner the doubler starts into its 0.5 mA load, drawn by a MOS-mirror sink from power-up, and regulates within 0.35 % of 2.0 V (load, run 2); slow devices at 1.14 V and 125 C give 1.9895 V (-0.52 %) with the VCO well below its ceiling. After the load step the output is back within 1 % in about 1 us at every corner, with no overshoot or ringing to speak of. The loop model gives 51.8 degrees of phase margin at worst and a crossover of 0.44 MHz at slow_cold and 0.5 mA (design note, loop model), but signoff does not run the model yet. The open list holds what is not met: the one-cell start-up slice at 125 C, which ends at 1.993 V against 2.0 V with a clk above the VCO's ceiling there, the charge switch's gate length at fast devices (review finding R4), and the rows of the model and the logic. The stretch target of 75 % efficiency is missed at every corner (69.8 % at tt).
+At every corner the doubler starts into its 0.5 mA load, drawn by a MOS-mirror sink from power-up, and regulates within 0.35 % of 2.0 V (load, run 2); slow devices at 1.14 V and 125 C give 1.9895 V (-0.52 %) with the VCO well below its ceiling. After the load step the output is back within 1 % in about 1 us at every corner, with no overshoot or ringing to speak of. The loop model gives 51.8 degrees of phase margin at worst and a crossover of 0.44 MHz at slow_cold and 0.5 mA (design note, loop model), but signoff does not run the model yet. The open list holds what is not met: the one-cell start-up slice at 125 C, which ends at 1.993 V against 2.0 V with a clk above the VCO's ceiling there, the charge switch's gate length at fast devices (review finding R4), the rows of the model and the logic, and the three step rows and the 125 C output row, whose runs CI ends by their budget (running it, below). The stretch target of 75 % efficiency is missed at every corner (69.8 % at tt).
 
 The step droop is the final output less the lowest mean of the output over one cell period after the step. At the 0.1 mA rate a cell period is about as long as the dip itself, so the raw output dips further than the table shows. No row binds the droop.
 
@@ -79,19 +79,19 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
     make sim     # the doubler at tt and 0.5 mA; ends in an error until the model exists
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`make sim` runs the load bench at tt (about 45 minutes on one core) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
+`make sim` runs the load bench at tt (about 85 minutes on one core with eight runs sharing the machine) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. On a clean clone of commit fa01d6c, whose decks are the present ones, `make test` took 6,376 s (106 minutes) on this machine, with an empty HOME. That is under the 120 minutes that CI allows but over the 90 minutes aimed at. Its longest run was the step at slow_cold (5,532 s of ngspice analysis). The run of slow devices at 125 C (3,822 s) waited for a free core and ended last, about 14 minutes after the step.
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. CI allows 120 minutes on 8 cores, and a whole step run needs more than that leaves beside the other runs, so the step bench and the load run at slow devices and 125 C (load_hot) have a one-minute budget that ends every run in CI, and their rows are on the open list with the figures of whole runs made outside it. `make whole` makes those runs, with every budget multiplied (signoff/whole), and `make heavy` runs every whole-circuit bench at all three corners the same way, one run a core. The longest run in CI is the load run at slow_cold, about 100 minutes with eight runs sharing the machine (design note, simulation). A clean-clone run of this arrangement has not been timed yet.
 
-A whole-circuit run takes one time step for about 800 transistors. The decks cap the step at 100 ps, because a kit flip-flop stops ngspice when a longer step reaches its clock edge, and run at chgtol 1e-15 C. Once the pump runs, a simulated microsecond costs 8.2 CPU minutes at tt (load run of run 1, design note, simulation), against 9.5 before and a target of 7. CI runs every whole-circuit bench at every corner that its rows name, and `make heavy` runs each of them at all three corners, one run a core.
+A whole-circuit run takes one time step for about 840 transistors. The decks cap the step at 100 ps, because a longer step that reaches a fast clock edge can stop ngspice, and run at reltol 1e-3 and chgtol 1e-15 C. The ramp bench runs its 10 us supply ramp, with en low, as a deck of its own under a 10 ns cap and starts the pump from its end state (benches/ramp.py).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; `geldub.spice` and `phase_gen.spice` are typed out by the scripts beside them |
-| benches/ | ngspice decks, the shared fixture and `measure.py`, which reads the whole-circuit waveforms |
-| signoff/ | the sign-off configuration, the copies of the locked limits, and the open list |
+| benches/ | ngspice decks, the shared fixture, `measure.py`, which reads the whole-circuit waveforms, and `ramp.py`, which runs the ramp bench's two decks |
+| signoff/ | the sign-off configuration, the copies of the locked limits, the open list, and `whole/`, the configuration with multiplied budgets for whole runs outside CI |
 | model/ | `loop.py`, the loop's crossover, phase margin and tail at three corners and three loads from block figures, and `figures.toml`, those figures with the runs that printed them (`figures_before.toml` for the first cut's loop) |
-| tests/ | unit tests of the measurement code, the MIM budget and the loop model |
+| tests/ | unit tests of the measurement code, the ramp's two-part driver, the MIM budget and the loop model |
 | doc/ | design note, design review, design failures |
