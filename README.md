@@ -81,7 +81,7 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `make sim` runs the load bench at tt (about 85 minutes on one core with eight runs sharing the machine) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. CI allows 120 minutes on 8 cores, and a whole step run needs more than that leaves beside the other runs, so the step bench and the load run at slow devices and 125 C (load_hot) have a one-minute budget that ends every run in CI, and their rows are on the open list with the figures of whole runs made outside it. `make whole` makes those runs, with every budget multiplied (signoff/whole), and `make heavy` runs every whole-circuit bench at all three corners the same way, one run a core. The longest run in CI is the load run at slow_cold, which needs more than 115 minutes with eight runs sharing the machine. A clean-clone run of commit aa41f3d here, with an empty HOME, did not fit: the load run at slow_cold was ended by its 115-minute budget, which fails the spec check, and the interleave runs at tt and slow_cold were still running 118 minutes after the start, past the point where CI ends (design note, simulation; open list, ci_time).
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. CI allows 120 minutes on 8 cores, and a whole step run needs more than that leaves beside the other runs, so the step bench and the load run at slow devices and 125 C (load_hot) have a one-minute budget that ends every run in CI, and their rows are on the open list with the figures of whole runs made outside it. `make whole` makes those runs, with every budget multiplied (signoff/whole), and `make heavy` runs every whole-circuit bench at all three corners the same way, one run a core. The longest run in CI is the load run at slow_cold, which needs more than 115 minutes with eight runs sharing the machine. A clean-clone run of commit aa41f3d here, with an empty HOME, ended in SIGNOFF FAIL after 7,748 s (129 minutes), past CI's 120: the load run at slow_cold was ended by its 115-minute budget, which failed the five load rows there, the one failure not on the open list, and the interleave run at slow_cold ended last (design note, simulation; open list, ci_time).
 
 A whole-circuit run takes one time step for about 840 transistors. The decks cap the step at 100 ps, because a longer step that reaches a fast clock edge can stop ngspice, and run at reltol 1e-3 and chgtol 1e-15 C. The ramp bench runs its 10 us supply ramp, with en low, as a deck of its own under a 10 ns cap and starts the pump from its end state (benches/ramp.py).
 
