@@ -4,6 +4,12 @@ Plate-edge interleave of the four cells at the 0.5 mA rate, clk duty
 .include ../spice/phase_gen.spice
 .include ../spice/cap_driver.spice
 
+* The decks' charge tolerance with the project's reltol, as in the vco bench:
+* at the three corners the spacing error moved by under 0.02 % of the period
+* against 1e-16 C, in 0.6 to 0.66 of the time. reltol 1e-3 stopped its
+* transients at tt and fast_hot (design note, simulation).
+.option chgtol=1e-15
+
 * supplies: control on vdd, plate drivers on vin, flying-cap returns on their own source
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1

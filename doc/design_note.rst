@@ -281,7 +281,7 @@ Simulation
 Whole-circuit runs take one time step for about 840 transistors and 21 resistors, and nearly all of a run's CPU time is device evaluation: on a slice of a load run, perf put about 70 % of the CPU time in the PSP103 model's own code, at about 8.6 ms a Newton iteration. The cost goes with the time points, and under the 100 ps cap a run takes at least 10,000 of them a simulated microsecond. Every deck but the ramp starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree, made with `signoff sim` or by hand with signoff's corner headers; they are not committed.
 
 Convergence
-   A whole-circuit run stops with "timestep too small" when a long time step reaches a fast clock edge, so the decks cap the step at 100 ps and run gear at reltol 1e-3 and chgtol 1e-15 C (benches/fixture.sp). The VCO's divider is the project's own flop with its inner junctions and wire loads (VCO). Looser tolerances, reltol 2e-3 with chgtol 3e-15 C, were 1.2 to 1.7 times cheaper but stopped the load, step and ramp runs at tt on a divider clock edge, and a 200 or 300 ps cap stopped the load run at slow_cold at those tolerances (design failures, kit divider flop at looser tolerances). The block benches keep the project's 1e-4 and 1e-16 C, except switch_timing, which runs at the decks' tolerances: its eight margins agreed within 0.01 ns at tt and slow_cold, in about a third of the time (runs build/tol/st-tt and st-sc against build/h/blocks). The vco bench at those tolerances read its rates about 1 % low and stopped three of its transients (run build/tol/vco-tt), so it keeps the project's.
+   A whole-circuit run stops with "timestep too small" when a long time step reaches a fast clock edge, so the decks cap the step at 100 ps and run gear at reltol 1e-3 and chgtol 1e-15 C (benches/fixture.sp). The VCO's divider is the project's own flop with its inner junctions and wire loads (VCO). Looser tolerances, reltol 2e-3 with chgtol 3e-15 C, were 1.2 to 1.7 times cheaper but stopped the load, step and ramp runs at tt on a divider clock edge, and a 200 or 300 ps cap stopped the load run at slow_cold at those tolerances (design failures, kit divider flop at looser tolerances). The block benches with no VCO (switch_timing, switch_charge, phase_gen, startup_slice) run at the decks' tolerances, three to four times cheaper: the eight switch_timing margins agreed within 0.01 ns at tt and slow_cold (runs build/tol/st-tt and st-sc against build/h/blocks). The benches that run the VCO (vco, interleave, loop_dc) keep the project's reltol of 1e-4 with the decks' chgtol of 1e-15 C, because reltol 1e-3 read the VCO's rates about 1 % low and stopped three vco transients (run build/tol/vco-tt) and the interleave transients at tt and fast_hot (runs build/blk/Ir-CORNER). With chgtol 1e-15 C the interleave bench took 0.6 to 0.66 of its time and its spacing error moved by under 0.02 % of the period at tt, slow_cold and fast_hot, and loop_dc took about 0.65 with its 0.1 mA offset within 0.001 mV at tt and slow_cold (runs build/blk/Ic-CORNER and Lc-CORNER, against the clean-clone CI run of commit aa41f3d).
 
 Ramp in two parts
    The ramp bench's 10 us supply ramp holds en low, so nothing switches, yet under the 100 ps cap it took about 4,000 time points and 107 s of analysis for every 0.4 us at slow_cold, some 45 minutes for the whole ramp. benches/ramp.py runs it as a deck of its own under a 10 ns cap (about 1,040 time points and 23 to 32 s at each corner, runs build/h/ramp-CORNER), writes every node's voltage at its end as .ic lines, and starts the second deck, which releases en, from the operating point under them. The nets of the feedback divider's resistor string get no .ic, because KLU cannot hold one there. Joined on one time axis, the two parts give the figures of the uninterrupted run (schematic): 1.96 V at 11.81 us at tt and 11.83 us at fast_hot, against 11.8 us at both in one run with the kit's divider flop (README, run 1), with the same lowest top plate and overshoot to the millivolt and the hundredth of a percent.
@@ -329,6 +329,8 @@ Speed
    chgtol 1e-15 C under the 100 ps cap cost 9.5 CPU minutes a pumping microsecond at tt (run s26-Ztt), 1.7 times less than before, and missed the target of 7. Only ngspice's default charge tolerance met it (5.4 minutes, run s26-Ktt), and it stopped two whole-circuit runs (convergence, above). With chgtol 1e-15 the schematic figures agree with the CI run on commit 059e709 (gear, chgtol 1e-16, 50 ps): at tt the output to the last digit (1.999 V), ripple 7.97 against 7.98 mV, efficiency 70.28 against 70.33 % and reverse charge 0.155 against 0.160 %; at fast_hot (run s26-Zfh, 1,481 CPU s against 2,909 s) the output within 0.01 mV, ripple 16.82 against 16.83 mV, efficiency 67.10 against 67.15 % and reverse charge 1.744 against 1.747 %. At slow_cold a pumping microsecond costs about 12 minutes in the ramp run (run build/s26/t/ramp-slow_cold, 3,149 s for 13.5 us, 10 of them before en), and slow devices at 125 C about 11 (run build/s25/s26-Zsc125, 3,915 s for 6 us). In the clean-clone CI run on commit 525e96e `make test` took 4,539 s on 8 cores, against the 60 minutes aimed at: the whole-circuit runs took 4,524 s (ramp at slow_cold), 3,550 s (ramp at tt), 2,744 s (load at slow devices and 125 C), 2,580 s (ramp at fast_hot), 2,352 s (en_toggle at fast_hot), 2,287 s (load at tt), 1,487 s (load at fast_hot) and 514 s (idle at tt), and the load run at slow_cold was ended by its 60-minute budget (design failures, start-up into a constant 0.5 mA at slow_cold).
 
    The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but it stopped whole-circuit runs, with the kit's divider flop under a 0.2 ns cap and under 100 ps, and with the project's flop under 100 ps at tt (convergence, above).
+
+   With the project's flop the step cap and the truncation-error factor were tried on the load deck from power-up, one thread a run with up to eleven runs sharing the machine (runs build/exp/A to O, F7, F14, F20 and D28tt, by hand with signoff's corner headers). To 1.5 us at slow_cold, 1 us of it pumping, the decks' settings took 533 s of analysis. A 200 ps cap took 469 s, 200 ps with trtol 14 and 20 took 359 and 292 s, and 100 ps with trtol 14 and 28 took 442 and 365 s, with the output within 2.3 mV of the decks' run at every point. Caps of 500 ps and 1 ns, 300 and 500 ps with trtol 14, and 200 and 300 ps with trtol 28 stopped with "timestep too small" between 1.09 and 1.40 us. To 2 us at fast_hot trtol 7, 14 and 20 took 1,047, 898 and 775 s, and 200 ps with trtol 20 stopped at 1.03 us. Whole runs at trtol 28 under 100 ps stopped in the pump's steady state: the load run at tt at 3.14 us and at fast_hot at 1.59 us (runs build/r1/load-CORNER), and at tt also with 1 nF on each supply, at 3.47 us (run D28tt). So the decks keep ngspice's trtol of 7: the settings that held were at most 1.35 times cheaper on these slices, and the ones that gave more stopped runs.
 
 Run lengths
    en is released at 0.5 us, and the soft start brings the output to its target about 1.5 us later. The load run lasts 6 us and measures its last 0.5 us, because at 4.5 us the output at slow_cold still moved by 4.2 mV/us, above the 2 mV/us that the load measurement accepts. Slow devices at 125 C settle last, still moving by 2.06 mV/us at 6 us, so the output_slow_hot row runs the deck for 7 us. The idle run lasts 4 us and measures from 2.5 us. The step run steps the load at 4.5 us. Its measurement refuses a step whose last 1.5 us moves by more than 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot, and with the step at 4 us that check refused tt (-2.7 mV/us) and fast_hot (-5.6 mV/us), where the start-up overshoot still faded until about 3 us. The step run ends 6 us after the step, the end of the ringing window. The ramp's first part is the 10 us supply ramp; its second part releases en over 200 ns and runs 4 us, to 14 us on the joined axis, which leaves a settled last microsecond at every corner (1.96 V crossed 11.8 to 12.3 us after the ramp's start). The restep run removes the load at 2.0 us, brings it back at 3.4 us and ends at 4.5 us. The en_toggle run takes en low at 3.75 us, once the output has settled at fast_hot, holds it low for 1 us, in which the precharge pulls the output down to vin, and runs on to 8 us, 3.25 us after en returns. These lengths were set from the figures of the clean-clone CI run on commit 9089be8.
