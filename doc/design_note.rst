@@ -287,7 +287,7 @@ Ramp in two parts
    The ramp bench's 10 us supply ramp holds en low, so nothing switches, yet under the 100 ps cap it took about 4,000 time points and 107 s of analysis for every 0.4 us at slow_cold, some 45 minutes for the whole ramp. benches/ramp.py runs it as a deck of its own under a 10 ns cap (about 1,040 time points and 23 to 32 s at each corner, runs build/h/ramp-CORNER), writes every node's voltage at its end as .ic lines, and starts the second deck, which releases en, from the operating point under them. The nets of the feedback divider's resistor string get no .ic, because KLU cannot hold one there. Joined on one time axis, the two parts give the figures of the uninterrupted run (schematic): 1.96 V at 11.81 us at tt and 11.83 us at fast_hot, against 11.8 us at both in one run with the kit's divider flop (README, run 1), with the same lowest top plate and overshoot to the millivolt and the hundredth of a percent.
 
 Runs in CI
-   CI holds 120 minutes on 8 cores, and its runs go out in the order of the rows, each on a core of its own. In a clean-clone run of commit aa41f3d here, with eight runs sharing the machine, the whole-circuit runs took 5,673 s of analysis (load at tt), 4,580 s (ramp at slow_cold, both parts), 4,200 s (en_toggle at fast_hot), 3,813 s (load at fast_hot), 3,326 s (ramp at tt), 2,782 s (restep at slow_cold), 2,259 s (ramp at fast_hot) and 927 s (idle at tt). The load run at slow_cold did not end within its 115-minute budget, which failed the run, the interleave runs, at the project's tolerances, took 46 minutes at tt, 54 at slow_cold (against a 60-minute budget) and 37 at fast_hot, and the loop_dc runs 15 to 29 minutes, and `make test` ended in SIGNOFF FAIL after 7,748 s. The block runs at the decks' tolerances took 3 to 11 minutes each in `signoff sim` runs with up to fourteen runs sharing eight cores (run build/v2). So `make test` does not fit CI's time yet: the load run at slow_cold alone needs more than 115 minutes of a core, and every load row holds at all three corners (open list, ci_time). A whole step run needs more still: with the kit's flop it took 96 minutes at slow_cold on a core 1.64 times faster (clean-clone CI run of commit fa01d6c). So the step bench and the 125 C load run (the load_hot bench) have a one-minute budget that ends every run, and their rows stand on the open list with the figures of whole runs made outside CI. The wall time of the whole CI run is in the README.
+   CI holds 120 minutes on 8 cores, and its runs go out in the order of the rows, each on a core of its own, so the whole-circuit runs start first and the interleave and loop_dc runs follow them. In a clean-clone run of commit eb5152f here, with eight runs sharing the machine, the whole-circuit runs took 5,252 s of analysis (load at tt), 4,350 s (ramp at slow_cold, both parts), 3,924 s (en_toggle at fast_hot), 3,678 s (load at fast_hot), 3,289 s (ramp at tt), 2,711 s (restep at slow_cold), 2,086 s (ramp at fast_hot) and 963 s (idle at tt). The load run at tt ended 87 minutes after the start, and the block runs took 2 to 35 minutes each (interleave at slow_cold the longest), the last of them ending about 98 minutes after the start. The load run at slow_cold was ended by its 115-minute budget, which failed the run, and `make test` ended in SIGNOFF FAIL after 6,934 s (116 minutes). So `make test` does not pass within CI's time yet: the load run at slow_cold alone needs more than 115 minutes of a core, every load row holds at all three corners, and the runs that would make it about twice as fast stop other runs (speed, below; open list, ci_time). A whole step run needs more still: with the kit's flop it took 96 minutes at slow_cold on a core 1.64 times faster (clean-clone CI run of commit fa01d6c). So the step bench and the 125 C load run (the load_hot bench) have a one-minute budget that ends every run, and their rows stand on the open list with the figures of whole runs made outside CI. The wall time of the whole CI run is in the README.
 
 Speed
    Measurements that led to gear and the 100 ps cap, made with the kit's divider flop on a core about 1.64 times faster than CI's.

@@ -14,7 +14,7 @@ Geldub is a regulated switched-capacitor voltage doubler for IHP SG13G2. It turn
 
 ## Results
 
-Every figure is from the schematic; no block is drawn yet and the model is not built. Most figures come from runs with the kit's flip-flop as the VCO's divider, which is now a flop of the project's own (design note, VCO): the block benches and the idle, restep and en_toggle runs from `.ci/run` on a clean clone of commit 9089be8 (run 1), and the load and step runs from `signoff sim` runs of the present decks (run 2, build/r2). The ramp rows and the step rows at fast_hot come from the present circuit with the project's flop (run 3, `signoff sim` runs build/h/ramp-CORNER and build/full/step-fast_hot). With the project's flop the vco bench reads a ceiling of 156.8 MHz at tt (run build/h/blocks). The open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
+Every figure is from the schematic; no block is drawn yet and the model is not built. Most figures come from runs with the kit's flip-flop as the VCO's divider, which is now a flop of the project's own (design note, VCO): the block benches and the idle, restep and en_toggle runs from `.ci/run` on a clean clone of commit 9089be8 (run 1), and the load and step runs from `signoff sim` runs of the present decks (run 2, build/r2). The ramp rows and the step rows at fast_hot come from the present circuit with the project's flop (run 3, `signoff sim` runs build/h/ramp-CORNER and build/full/step-fast_hot). The interleave and loop_dc rows come from `.ci/run` on a clean clone of commit eb5152f (run 4). With the project's flop the vco bench reads a ceiling of 156.8 MHz at tt (run build/h/blocks). The open list, `signoff/pending`, gives the reason for every row that is not met or not measured.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|
@@ -40,11 +40,11 @@ Every figure is from the schematic; no block is drawn yet and the model is not b
 | one cell starting into 0.125 mA at 160 MHz of clk (DR11) | at least 2.0 V | | 2.054 V at -40 C, 1.993 V at 125 C | | startup_slice, 1 |
 | VCO ceiling (DR14) | 130 to 160 MHz | 155.9 MHz | 154.6 MHz | 149.7 MHz | vco, 1 |
 | clamp above the VCO's stop (DR2) | at least 0 V | 0.100 V | 0.096 V | 0.158 V | vco, 1 |
-| loop offset at the 0.1 mA rate | within 6 mV | 5.5 mV | 2.2 mV | 1.1 mV | loop_dc, 1 |
+| loop offset at the 0.1 mA rate | within 6 mV | 5.5 mV | 2.2 mV | 1.1 mV | loop_dc, 4 |
 | soft start target within 1 % | at most 1.5 us after en | 1.37 us | 1.49 us | 1.45 us | soft_start, 1 |
 | switch timing margins at 160 MHz, vout at 2.0 V (DR1) | at least 0 ns | 0.62 ns | 0.53 ns | 0.80 ns | switch_timing, 1 |
 | switch timing margins at 160 MHz, vout at vin (DR14) | at least 0 ns | 0.87 ns | 0.86 ns | 0.92 ns | switch_timing, 1 |
-| plate-edge spacing, VCO and phase generator | within 10 % | 1.26 % (run 1) | 3.10 % (run 2) | 0.40 % (run 1) | interleave |
+| plate-edge spacing, VCO and phase generator | within 10 % | 1.11 % | 2.63 % | 0.36 % | interleave, 4 |
 | charge switch at the end of its phase | at least -30 mV (slow_cold) | -22.7 mV | -10.5 mV | -61.4 mV | switch_charge, 1 |
 | largest hv gate voltage | at most 3.3 V | 2.64 V | 2.57 V | 2.87 V | switch_charge, 1 |
 | loop phase margin, crossover at slow_cold and 0.5 mA | at least 45 degrees | 51.8 degrees at worst (fast_hot, 0.1 mA), 0.44 MHz | | | model/loop.py |
@@ -81,7 +81,7 @@ The project needs `signoff` (the sign-off command installed on this machine, rea
 
 `make sim` runs the load bench at tt (about 85 minutes on one core with eight runs sharing the machine) and prints its figures. Its last lines report the model_agreement row as not measured, because the load bench prints no model_error_mv until the model is built, and make then stops with an error. The figures printed above those lines are the run's result.
 
-`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. CI allows 120 minutes on 8 cores, and a whole step run needs more than that leaves beside the other runs, so the step bench and the load run at slow devices and 125 C (load_hot) have a one-minute budget that ends every run in CI, and their rows are on the open list with the figures of whole runs made outside it. `make whole` makes those runs, with every budget multiplied (signoff/whole), and `make heavy` runs every whole-circuit bench at all three corners the same way, one run a core. The longest run in CI is the load run at slow_cold, which needs more than 115 minutes with eight runs sharing the machine. A clean-clone run of commit aa41f3d here, with an empty HOME, ended in SIGNOFF FAIL after 7,748 s (129 minutes), past CI's 120: the load run at slow_cold was ended by its 115-minute budget, which failed the five load rows there, the one failure not on the open list, and the interleave run at slow_cold ended last (design note, simulation; open list, ci_time).
+`.ci/run` installs what is missing and calls `make test`, and prints its wall time at the end. CI allows 120 minutes on 8 cores, and a whole step run needs more than that leaves beside the other runs, so the step bench and the load run at slow devices and 125 C (load_hot) have a one-minute budget that ends every run in CI, and their rows are on the open list with the figures of whole runs made outside it. `make whole` makes those runs, with every budget multiplied (signoff/whole), and `make heavy` runs every whole-circuit bench at all three corners the same way, one run a core. The longest run in CI is the load run at slow_cold, which needs more than 115 minutes with eight runs sharing the machine. A clean-clone run of commit eb5152f here, with an empty HOME, ended in SIGNOFF FAIL after 6,934 s (116 minutes): every other run had ended about 98 minutes after the start, and the load run at slow_cold was ended by its 115-minute budget, which failed the five load rows there, the one failure not on the open list (design note, simulation; open list, ci_time).
 
 A whole-circuit run takes one time step for about 840 transistors. The decks cap the step at 100 ps, because a longer step that reaches a fast clock edge can stop ngspice, and run at reltol 1e-3 and chgtol 1e-15 C. The ramp bench runs its 10 us supply ramp, with en low, as a deck of its own under a 10 ns cap and starts the pump from its end state (benches/ramp.py).
 
