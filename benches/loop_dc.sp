@@ -5,7 +5,7 @@ Loop DC: vfb - vref at which the OTA holds the VCO at the 0.1 mA and 0.5 mA rate
 
 * The decks' charge tolerance with the project's reltol, as in the vco bench:
 * the 0.1 mA offset moved by under 0.001 mV against 1e-16 C at tt and
-* slow_cold, in about 0.65 of the time (design note, simulation).
+* slow_cold, in 0.63 and 0.69 of the time (design note, simulation).
 .option chgtol=1e-15
 
 * supplies
