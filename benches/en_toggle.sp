@@ -16,7 +16,7 @@ set num_threads=1
 save v(vout) v(vin) v(en) v(xdut.plate_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-option reltol=1e-3 chgtol=1e-15
+option reltol=1e-3 chgtol=1e-15 trtol=14
 tran 1n 8u 0 100p uic
 rusage all
 let marker = v(xdut.plate_a0)

@@ -3,11 +3,14 @@
 * operating point nor from .ic. The supplies come up in 20 ns and en is held low
 * for 0.5 us, as a host's power-on reset would, while the precharge switch brings
 * vout to vin. A deck may take en low again from t_en_fall to t_en_back.
-* Decks run with gear at reltol 1e-3 and chgtol 1e-15 C (the block benches keep
-* the project's 1e-4 and 1e-16 C), and cap the step at 100 ps, because a longer
-* step that reaches a fast clock edge can stop ngspice with "timestep too small".
-* reltol 2e-3 with chgtol 3e-15 C is 1.3 to 1.7 times cheaper, but it stopped
-* the load, step and ramp runs at tt that way (design note, simulation).
+* The whole-circuit decks run with gear at reltol 1e-3 and chgtol 1e-15 C (block
+* benches set their own) and cap the step at 100 ps, because a longer step that
+* reaches a fast clock edge can stop ngspice with "timestep too small". The
+* decks that pump 0.5 mA from power-up (load, restep, en_toggle) also take a
+* truncation-error factor (trtol) of 14 against ngspice's 7, which runs the load
+* deck 1.4 times faster with the same figures; at trtol 14 the ramp's start-up
+* stopped at fast_hot, so the ramp, idle and step decks keep 7. trtol 28, chgtol
+* 3e-15 or 1e-14 C and reltol 2e-3 stopped load runs (design note, simulation).
 .param t_supply=20n t_en_rise=0.5u t_en_fall=1 t_en_back=2
 
 Vvin vin_supply 0 pwl(0 0 {t_supply} {vdd})

@@ -21,7 +21,7 @@ save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vprobe) v(xdut.vctrl)
 + v(xdut.plate_a0) v(xdut.top_a0) v(xdut.well_a0) v(xdut.xsw0.gp_a) v(xdut.gn_a0)
 + i(v.xdut.vsense_a0) i(v.xdut.vsense_b0) i(v.xdut.vsense_a1) i(v.xdut.vsense_b1)
 + i(v.xdut.vsense_a2) i(v.xdut.vsense_b2) i(v.xdut.vsense_a3) i(v.xdut.vsense_b3)
-option reltol=1e-3 chgtol=1e-15
+option reltol=1e-3 chgtol=1e-15 trtol=14
 run
 rusage all
 

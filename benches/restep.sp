@@ -11,7 +11,7 @@ set num_threads=1
 save v(vout) v(xdut.vctrl)
 + v(xdut.top_a0) v(xdut.top_b0) v(xdut.top_a1) v(xdut.top_b1)
 + v(xdut.top_a2) v(xdut.top_b2) v(xdut.top_a3) v(xdut.top_b3)
-option reltol=1e-3 chgtol=1e-15
+option reltol=1e-3 chgtol=1e-15 trtol=14
 tran 1n 4.5u 0 100p uic
 rusage all
 let vctrl = v(xdut.vctrl)
