@@ -161,7 +161,7 @@ Light-load offset of the loop
    The loop_dc bench found vfb - vref at the 0.1 mA rate of 13.1 mV at tt, 11.5 mV at slow_cold and 21.4 mV at fast_hot (schematic, runs build/ota5/base_loop_dc_CORNER), where 6 mV is the project's row. The OTA's gain collapsed at the top of its output range: the 3u/4u mirror load ran in strong inversion with its mirror node near 0.6 V, so at light load the output branch had only 0.21 to 0.37 V and sat near triode. A wide, short load near weak inversion (20u/2.5u) raises the mirror node and lowers the saturation voltage, and the offset fell to 9.0, 8.6 and 7.2 mV. The rest is the 50 to 78 nA that the VCO's vctrl clamp draws just below its onset at the 0.1 mA point, which costs I/gm of 6 to 7 mV at vfb; in a run with a VCO copy without the clamp the old OTA gave 5.8 mV at tt (build/ota5/scratch). The same current sets the no-load output: parked just above the stop, the VCO's clamp draws about 140 nA at tt, which holds vfb some 14 mV above vref, and the idle run reads 2.046 V at 2.5 to 4 us (run build/s25/r2-idle-oldss). A second attempt, not in the tree yet, lowers that current: a reference diode twelve times wider than the first (72u/0.5u) and a wide, short clamp (6u/0.3u) that stays in weak inversion up to the OTA's tail current, so its leakage falls steeply below the clamp level. On the block benches it gives 4.2, 3.6 and 4.0 mV at the 0.1 mA rate with the clamp 0.107, 0.052 and 0.121 V above the stop, and every check of the vco bench passes (schematic, runs build/clamp5/loop_dc_CORNER and vco_CORNER; saved as build/clamp5/clamp.patch). Its first candidate raised the clamp to 0.90 V at slow_cold, and the loop_dc sweep then lost its DC solution near vctrl 0.89 V, where the ring's balance point lies. The same runs show 23.2 uA into the VCO at its stop at fast_hot against 7.5 uA before, with ring2 parked at 0.60 V, not yet explained, so the whole circuit has not run with it. One device cannot both hold the OTA's full tail under the OTA's top at fast_hot and leak little 0.14 V lower, because it rises at most e-fold per kT/q (34 mV at 125 C); a clamp with gain would need two more devices and a check of its own loop.
 
 CI past its time
-   CI's clean-clone runs ended by its 120-minute limit, or in SIGNOFF FAIL when the step run at slow_cold passed its 115-minute budget. Cause: the machines that CI runs on have cores about 1.64 times slower than the one that set the budgets (idle run at tt, 801 s of analysis against 497 s), and at the decks' tolerances the whole-circuit and block runs need more CPU time than eight cores give in 120 minutes; the step run alone needs more than that at tt and slow_cold. Partial fix: the ramp's supply ramp runs under a 10 ns cap and hands its end state to the start-up (design note, simulation), the block benches with no VCO run at the decks' tolerances and those with the VCO at the decks' charge tolerance, and the step bench and the 125 C load run, which CI cannot hold, have a one-minute budget and their rows on the open list with the figures of whole runs outside CI. That is not enough: a clean-clone run of commit eb5152f still ended in SIGNOFF FAIL, with the load run at slow_cold over its 115-minute budget while every other run had ended within about 98 minutes (open list, ci_time). A looser truncation-error factor, trtol 28, ran the pump about twice as fast but stopped the load runs at tt and fast_hot with "timestep too small" at vin, also with 1 nF on each supply, so the decks keep ngspice's trtol (design note, speed).
+   CI's clean-clone runs ended by its 120-minute limit, or in SIGNOFF FAIL when a whole-circuit run passed its 115-minute budget, last the load run at slow_cold, which needs 7,474 s of analysis at ngspice's truncation-error factor of 7 (run build/Lsc). Cause: at the decks' tolerances the whole-circuit and block runs needed more CPU time than eight of CI's cores give in 120 minutes. Fix: the ramp's supply ramp runs under a 10 ns cap and hands its end state to the start-up, the block benches with no VCO run at the decks' tolerances and those with the VCO at the decks' charge tolerance, the load, restep and en_toggle decks run at trtol 14, which takes the load run at slow_cold to 5,091 s with the same figures, and the step bench and the 125 C load run, which CI cannot hold, have a one-minute budget and their rows on the open list with the figures of whole runs outside CI (design note, simulation). A clean-clone run of commit 6184044 then ended in SIGNOFF OPEN after 6,494 s (108 minutes), within CI's limit but with 12 minutes to spare (open list, ci_time).
 
 Kit divider flop at looser tolerances
    reltol 2e-3 and chgtol 3e-15 C under the 100 ps cap stopped whole-circuit runs with "timestep too small" at vin, every stop on a clock edge of the VCO's divider, the kit's sg13g2_dfrbp_1, whose inner clock nodes swung by about 1.1 V within four time points; the kit's netlist has no wire load on them. Fix: the divider is the project's own transmission-gate flop with its junctions and an estimated wire load on every inner node (spice/vco.spice). It gives the kit flop's vco figures within 0.3 MHz, but at those looser tolerances it still stopped the load, step and ramp runs at tt on a divider clock edge, with the ring slow near its stop and the NAND before the divider near mid-rail. The decks keep reltol 1e-3 and chgtol 1e-15 C; sharper clock edges into the divider, from a Schmitt trigger on its input, are not built.

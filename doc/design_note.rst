@@ -281,13 +281,13 @@ Simulation
 Whole-circuit runs take one time step for about 840 transistors and 21 resistors, and nearly all of a run's CPU time is device evaluation: on a slice of a load run, perf put about 70 % of the CPU time in the PSP103 model's own code, at about 8.6 ms a Newton iteration. The cost goes with the time points, and under the 100 ps cap a run takes at least 10,000 of them a simulated microsecond. Every deck but the ramp starts with all nodes at 0 V, ramps the supplies in 20 ns and holds en low for 0.5 us (benches/fixture.sp). The runs named below are folders under build/ of the working tree, made with `signoff sim` or by hand with signoff's corner headers; they are not committed.
 
 Convergence
-   A whole-circuit run stops with "timestep too small" when a long time step reaches a fast clock edge, so the decks cap the step at 100 ps and run gear at reltol 1e-3 and chgtol 1e-15 C (benches/fixture.sp). The VCO's divider is the project's own flop with its inner junctions and wire loads (VCO). Looser tolerances, reltol 2e-3 with chgtol 3e-15 C, were 1.2 to 1.7 times cheaper but stopped the load, step and ramp runs at tt on a divider clock edge, and a 200 or 300 ps cap stopped the load run at slow_cold at those tolerances (design failures, kit divider flop at looser tolerances). The block benches with no VCO (switch_timing, switch_charge, phase_gen, startup_slice) run at the decks' tolerances, three to four times cheaper: the eight switch_timing margins agreed within 0.01 ns at tt and slow_cold (runs build/tol/st-tt and st-sc against build/h/blocks). The benches that run the VCO (vco, interleave, loop_dc) keep the project's reltol of 1e-4 with the decks' chgtol of 1e-15 C, because reltol 1e-3 read the VCO's rates about 1 % low and stopped three vco transients (run build/tol/vco-tt) and the interleave transients at tt and fast_hot (runs build/blk/Ir-CORNER). With chgtol 1e-15 C the interleave bench took 0.6 to 0.66 of its time and its spacing error moved by under 0.02 % of the period at tt, slow_cold and fast_hot, and loop_dc took 0.63 and 0.69 with its 0.1 mA offset within 0.001 mV at tt and slow_cold (runs build/blk/Ic-CORNER and Lc-CORNER, against the clean-clone CI run of commit aa41f3d).
+   A whole-circuit run stops with "timestep too small" when a long time step reaches a fast clock edge, so the decks cap the step at 100 ps and run gear at reltol 1e-3 and chgtol 1e-15 C (benches/fixture.sp). The load, restep and en_toggle decks, which pump 0.5 mA from power-up, also take a truncation-error factor (trtol) of 14 against ngspice's 7; the ramp, idle and step decks keep 7, because the ramp's start-up stopped at fast_hot at trtol 14 (speed, below). The VCO's divider is the project's own flop with its inner junctions and wire loads (VCO). Looser tolerances, reltol 2e-3 with chgtol 3e-15 C, were 1.2 to 1.7 times cheaper but stopped the load, step and ramp runs at tt on a divider clock edge, and a 200 or 300 ps cap stopped the load run at slow_cold at those tolerances (design failures, kit divider flop at looser tolerances). The block benches with no VCO (switch_timing, switch_charge, phase_gen, startup_slice) run at the decks' tolerances, three to four times cheaper: the eight switch_timing margins agreed within 0.01 ns at tt and slow_cold (runs build/tol/st-tt and st-sc against build/h/blocks). The benches that run the VCO (vco, interleave, loop_dc) keep the project's reltol of 1e-4 with the decks' chgtol of 1e-15 C, because reltol 1e-3 read the VCO's rates about 1 % low and stopped three vco transients (run build/tol/vco-tt) and the interleave transients at tt and fast_hot (runs build/blk/Ir-CORNER). With chgtol 1e-15 C the interleave bench took 0.6 to 0.66 of its time and its spacing error moved by under 0.02 % of the period at tt, slow_cold and fast_hot, and loop_dc took 0.63 and 0.69 with its 0.1 mA offset within 0.001 mV at tt and slow_cold (runs build/blk/Ic-CORNER and Lc-CORNER, against the clean-clone CI run of commit aa41f3d).
 
 Ramp in two parts
    The ramp bench's 10 us supply ramp holds en low, so nothing switches, yet under the 100 ps cap it took about 4,000 time points and 107 s of analysis for every 0.4 us at slow_cold, some 45 minutes for the whole ramp. benches/ramp.py runs it as a deck of its own under a 10 ns cap (about 1,040 time points and 23 to 32 s at each corner, runs build/h/ramp-CORNER), writes every node's voltage at its end as .ic lines, and starts the second deck, which releases en, from the operating point under them. The nets of the feedback divider's resistor string get no .ic, because KLU cannot hold one there. Joined on one time axis, the two parts give the figures of the uninterrupted run (schematic): 1.96 V at 11.81 us at tt and 11.83 us at fast_hot, against 11.8 us at both in one run with the kit's divider flop (README, run 1), with the same lowest top plate and overshoot to the millivolt and the hundredth of a percent.
 
 Runs in CI
-   CI holds 120 minutes on 8 cores, and its runs go out in the order of the rows, each on a core of its own, so the whole-circuit runs start first and the interleave and loop_dc runs follow them. In a clean-clone run of commit eb5152f here, with eight runs sharing the machine, the whole-circuit runs took 5,252 s of analysis (load at tt), 4,350 s (ramp at slow_cold, both parts), 3,924 s (en_toggle at fast_hot), 3,678 s (load at fast_hot), 3,289 s (ramp at tt), 2,711 s (restep at slow_cold), 2,086 s (ramp at fast_hot) and 963 s (idle at tt). The load run at tt ended 87 minutes after the start, and the block runs took 2 to 35 minutes each (interleave at slow_cold the longest), the last of them ending about 98 minutes after the start. The load run at slow_cold was ended by its 115-minute budget, which failed the run, and `make test` ended in SIGNOFF FAIL after 6,934 s (116 minutes). So `make test` does not pass within CI's time yet: the load run at slow_cold alone needs more than 115 minutes of a core, every load row holds at all three corners, and the runs that would make it about twice as fast stop other runs (speed, below; open list, ci_time). A whole step run needs more still: with the kit's flop it took 96 minutes at slow_cold on a core 1.64 times faster (clean-clone CI run of commit fa01d6c). So the step bench and the 125 C load run (the load_hot bench) have a one-minute budget that ends every run, and their rows stand on the open list with the figures of whole runs made outside CI. The wall time of the whole CI run is in the README.
+   CI holds 120 minutes on 8 cores, and its runs go out in the order of the rows, each on a core of its own, so the whole-circuit runs start first and the interleave and loop_dc runs follow them. In a clean-clone run of commit 6184044 here (run 5 of the README), with eight runs sharing the machine, the whole-circuit runs took 6,222 s of analysis (load at slow_cold), 5,182 s (ramp at slow_cold, both parts), 4,936 s (load at tt), 3,988 s (ramp at tt), 3,947 s (en_toggle at fast_hot), 3,527 s (load at fast_hot), 2,621 s (restep at slow_cold), 2,586 s (ramp at fast_hot) and 1,162 s (idle at tt); the spec check took 6,449 s and `make test` 6,494 s (108 minutes), and it ended in SIGNOFF OPEN. The same load runs took 5,091 s at slow_cold and 3,778 s at tt by hand, with up to eight runs sharing the machine (speed, below), so in CI they took 1.2 and 1.3 times longer. A whole step run needs more than CI holds: with the kit's flop it took 96 minutes at slow_cold on a core 1.64 times faster (clean-clone CI run of commit fa01d6c). So the step bench and the 125 C load run (the load_hot bench) have a one-minute budget that ends every run, and their rows stand on the open list with the figures of whole runs made outside CI. The wall time of the whole CI run is in the README.
 
 Speed
    Measurements that led to gear and the 100 ps cap, made with the kit's divider flop on a core about 1.64 times faster than CI's.
@@ -330,7 +330,9 @@ Speed
 
    The time points were taken apart on a pump slice: the phase generator, drivers, switch cells and capacitors of the top level clocked at the 0.5 mA rate from a source through a kit buffer, with no VCO and no loop, run at tt (runs build/s26/px, to 1.2 us, and e0 to g3, to 0.5 us). It needs about as many points as the whole circuit (about 47,000 a pumping microsecond at chgtol 1e-16 and a 50 ps cap, run px, against about 50,000 in the whole circuit, run build/s25/V3), so the VCO adds few points of its own. In the whole circuit every packet starts a burst of about 265 points over 2.5 ns, from the clk edge through the latches, the three delay cells, the drivers, the level shifters and the plates, at a median step of about 10 ps, and between bursts the step sits on its cap (run V3). Over the slice's last 80 ns, the charge tolerance took 31 % of the points away (1e-15 against 1e-16 C at 50 ps), the trapezoidal method 29 % and a longer cap 21 % (1 ns against 50 ps), and the three together 71 %; with gear, a 100 ps cap and chgtol 1e-14 the slice ran in 120 s against 249 s. The phase generator's rework and the folded divider had already halved the cost of the first cut (run pA05). Bypass of unchanged devices makes no difference to OSDI devices (runs b0 and b1), and a looser truncation-error factor stopped the load run at tt (trtol 14 and 30, runs E1 and E2). The trapezoidal method is not used: it rings on the output switches' currents and read 10.3 % reverse charge where gear reads 1.75 % (design failures). reltol 2e-3 saved 18 % of the slice's CPU time, but it stopped whole-circuit runs, with the kit's divider flop under a 0.2 ns cap and under 100 ps, and with the project's flop under 100 ps at tt (convergence, above).
 
-   With the project's flop the step cap and the truncation-error factor were tried on the load deck from power-up, one thread a run with up to eleven runs sharing the machine (runs build/exp/A to O, F7, F14, F20 and D28tt, by hand with signoff's corner headers). To 1.5 us at slow_cold, 1 us of it pumping, the decks' settings took 533 s of analysis. A 200 ps cap took 469 s, 200 ps with trtol 14 and 20 took 359 and 292 s, and 100 ps with trtol 14 and 28 took 442 and 365 s, with the output within 2.3 mV of the decks' run at every point. Caps of 500 ps and 1 ns, 300 and 500 ps with trtol 14, and 200 and 300 ps with trtol 28 stopped with "timestep too small" between 1.09 and 1.40 us. To 2 us at fast_hot trtol 7, 14 and 20 took 1,047, 898 and 775 s, and 200 ps with trtol 20 and 1 nF on each supply stopped at 1.03 us (run D20fh2). Whole runs at trtol 28 under 100 ps stopped in the pump's steady state: the load run at tt at 3.14 us and at fast_hot at 1.59 us (runs build/r1/load-CORNER), and at tt also with 1 nF on each supply, at 3.47 us (run D28tt). So the decks keep ngspice's trtol of 7 and the 100 ps cap: trtol 14 under 100 ps held on both slices and ran 1.21 and 1.17 times faster, trtol 20 ran the fast_hot slice 1.35 times faster, and every setting that gave more stopped a run at some corner, or was tried at slow_cold only (200 ps with trtol 14, 1.48 times).
+   With the project's flop the step cap and the truncation-error factor were tried on the load deck from power-up, one thread a run with up to eleven runs sharing the machine (runs build/exp/A to O, F7, F14, F20 and D28tt, by hand with signoff's corner headers). To 1.5 us at slow_cold, 1 us of it pumping, the decks' settings took 533 s of analysis. A 200 ps cap took 469 s, 200 ps with trtol 14 and 20 took 359 and 292 s, and 100 ps with trtol 14 and 28 took 442 and 365 s, with the output within 2.3 mV of the decks' run at every point. Caps of 500 ps and 1 ns, 300 and 500 ps with trtol 14, and 200 and 300 ps with trtol 28 stopped with "timestep too small" between 1.09 and 1.40 us. To 2 us at fast_hot trtol 7, 14 and 20 took 1,047, 898 and 775 s, and 200 ps with trtol 20 and 1 nF on each supply stopped at 1.03 us (run D20fh2). Whole runs at trtol 28 under 100 ps stopped in the pump's steady state: the load run at tt at 3.14 us and at fast_hot at 1.59 us (runs build/r1/load-CORNER), and at tt also with 1 nF on each supply, at 3.47 us (run D28tt). trtol 14 under 100 ps held on both slices and ran them 1.21 and 1.17 times faster.
+
+   Whole runs at trtol 14 under the 100 ps cap, with up to eight runs sharing the machine (runs build/exp/T-CORNER and T-BENCH-CORNER, `signoff sim` with signoff/whole), took 5,091 s of analysis for the load run at slow_cold, against 7,474 s at trtol 7 with fewer runs sharing the machine (run build/Lsc), 3,778 s at tt and 2,594 s at fast_hot, against 5,252 s and 3,678 s in the clean-clone CI run of commit eb5152f. At slow_cold the two runs agree to the millivolt of output (1.995 V), within 0.07 mV of ripple (3.69 against 3.75 mV), 0.02 % of efficiency (67.32 against 67.31 %), 0.02 % of reverse charge (0.21 against 0.23 %) and 1.5 mV of the gate at the well. The restep run at slow_cold (2,547 s, lowest top plate 0.495 V) and the en_toggle run at fast_hot (3,771 s, recovery 1.87 us, lowest top plate 0.188 V) ran through with the figures of run 1 of the README within 1 mV and 0.01 us, but hardly faster, since they pump for less of their length. The ramp's start-up stopped with "timestep too small" at vin 1.14 us after en at fast_hot (run T-ramp-fast_hot), and the idle run at tt took 958 s against 963 s, so the ramp, idle and step decks keep trtol 7. Looser charge tolerances stopped load runs with "timestep too small" at vin: chgtol 1e-14 C at tt at 1.63 us and at fast_hot at 1.19 us, and 3e-15 C at fast_hot at 0.80 us (runs build/exp/K-CORNER and H-fast_hot). The last of these, rerun saving every node (run D-fh), stopped on a clock edge of the VCO's divider, whose input crossed mid-rail over about 2 ns while the ring started slowly after en; every step before the stop sat on the 100 ps cap.
 
 Run lengths
    en is released at 0.5 us, and the soft start brings the output to its target about 1.5 us later. The load run lasts 6 us and measures its last 0.5 us, because at 4.5 us the output at slow_cold still moved by 4.2 mV/us, above the 2 mV/us that the load measurement accepts. Slow devices at 125 C settle last, still moving by 2.06 mV/us at 6 us, so the output_slow_hot row runs the deck for 7 us. The idle run lasts 4 us and measures from 2.5 us. The step run steps the load at 4.5 us. Its measurement refuses a step whose last 1.5 us moves by more than 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot, and with the step at 4 us that check refused tt (-2.7 mV/us) and fast_hot (-5.6 mV/us), where the start-up overshoot still faded until about 3 us. The step run ends 6 us after the step, the end of the ringing window. The ramp's first part is the 10 us supply ramp; its second part releases en over 200 ns and runs 4 us, to 14 us on the joined axis, which leaves a settled last microsecond at every corner (1.96 V crossed 11.8 to 12.3 us after the ramp's start). The restep run removes the load at 2.0 us, brings it back at 3.4 us and ends at 4.5 us. The en_toggle run takes en low at 3.75 us, once the output has settled at fast_hot, holds it low for 1 us, in which the precharge pulls the output down to vin, and runs on to 8 us, 3.25 us after en returns. These lengths were set from the figures of the clean-clone CI run on commit 9089be8.
