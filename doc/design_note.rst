@@ -332,7 +332,7 @@ Speed
 
    With the project's flop the step cap and the truncation-error factor were tried on the load deck from power-up, one thread a run with up to eleven runs sharing the machine (runs build/exp/A to O, F7, F14, F20 and D28tt, by hand with signoff's corner headers). To 1.5 us at slow_cold, 1 us of it pumping, the decks' settings took 533 s of analysis. A 200 ps cap took 469 s, 200 ps with trtol 14 and 20 took 359 and 292 s, and 100 ps with trtol 14 and 28 took 442 and 365 s, with the output within 2.3 mV of the decks' run at every point. Caps of 500 ps and 1 ns, 300 and 500 ps with trtol 14, and 200 and 300 ps with trtol 28 stopped with "timestep too small" between 1.09 and 1.40 us. To 2 us at fast_hot trtol 7, 14 and 20 took 1,047, 898 and 775 s, and 200 ps with trtol 20 and 1 nF on each supply stopped at 1.03 us (run D20fh2). Whole runs at trtol 28 under 100 ps stopped in the pump's steady state: the load run at tt at 3.14 us and at fast_hot at 1.59 us (runs build/r1/load-CORNER), and at tt also with 1 nF on each supply, at 3.47 us (run D28tt). trtol 14 under 100 ps held on both slices and ran them 1.21 and 1.17 times faster.
 
-   Whole runs at trtol 14 under the 100 ps cap, with up to eight runs sharing the machine (runs build/exp/T-CORNER and T-BENCH-CORNER, `signoff sim` with signoff/whole), took 5,091 s of analysis for the load run at slow_cold, against 7,474 s at trtol 7 with fewer runs sharing the machine (run build/Lsc), 3,778 s at tt and 2,594 s at fast_hot, against 5,252 s and 3,678 s in the clean-clone CI run of commit eb5152f. At slow_cold the two runs agree to the millivolt of output (1.995 V), within 0.07 mV of ripple (3.69 against 3.75 mV), 0.02 % of efficiency (67.32 against 67.31 %), 0.02 % of reverse charge (0.21 against 0.23 %) and 1.5 mV of the gate at the well. The restep run at slow_cold (2,547 s, lowest top plate 0.495 V) and the en_toggle run at fast_hot (3,771 s, recovery 1.87 us, lowest top plate 0.188 V) ran through with the figures of run 1 of the README within 1 mV and 0.01 us, but hardly faster, since they pump for less of their length. The ramp's start-up stopped with "timestep too small" at vin 1.14 us after en at fast_hot (run T-ramp-fast_hot), and the idle run at tt took 958 s against 963 s, so the ramp, idle and step decks keep trtol 7. Looser charge tolerances stopped load runs with "timestep too small" at vin: chgtol 1e-14 C at tt at 1.63 us and at fast_hot at 1.19 us, and 3e-15 C at fast_hot at 0.80 us (runs build/exp/K-CORNER and H-fast_hot). The last of these, rerun saving every node (run D-fh), stopped on a clock edge of the VCO's divider, whose input crossed mid-rail over about 2 ns while the ring started slowly after en; every step before the stop sat on the 100 ps cap.
+   Whole runs at trtol 14 under the 100 ps cap, with up to eight runs sharing the machine (runs build/exp/T-CORNER and T-BENCH-CORNER, `signoff sim` with signoff/whole), took 5,091 s of analysis for the load run at slow_cold, against 7,474 s at trtol 7 with fewer runs sharing the machine (run build/Lsc), 3,778 s at tt and 2,594 s at fast_hot, against 5,252 s and 3,678 s in the clean-clone CI run of commit eb5152f. At slow_cold the two runs' schematic figures agree to the millivolt of output (1.995 V), within 0.07 mV of ripple (3.69 against 3.75 mV), 0.02 % of efficiency (67.32 against 67.31 %), 0.02 % of reverse charge (0.21 against 0.23 %) and 1.5 mV of the gate at the well. The restep run at slow_cold (2,547 s, lowest top plate 0.495 V) and the en_toggle run at fast_hot (3,771 s, recovery 1.87 us, lowest top plate 0.188 V) ran through with the schematic figures of run 1 of the README within 1 mV and 0.01 us, but hardly faster, since they pump for less of their length. The ramp's start-up stopped with "timestep too small" at vin 1.14 us after en at fast_hot (run T-ramp-fast_hot), and the idle run at tt took 958 s against 963 s, so the ramp, idle and step decks keep trtol 7. Looser charge tolerances stopped load runs with "timestep too small" at vin: chgtol 1e-14 C at tt at 1.63 us and at fast_hot at 1.19 us, and 3e-15 C at fast_hot at 0.80 us (runs build/exp/K-CORNER and H-fast_hot). The last of these, rerun saving every node (run D-fh), stopped on a clock edge of the VCO's divider, whose input crossed mid-rail over about 2 ns while the ring started slowly after en; every step before the stop sat on the 100 ps cap.
 
 Run lengths
    en is released at 0.5 us, and the soft start brings the output to its target about 1.5 us later. The load run lasts 6 us and measures its last 0.5 us, because at 4.5 us the output at slow_cold still moved by 4.2 mV/us, above the 2 mV/us that the load measurement accepts. Slow devices at 125 C settle last, still moving by 2.06 mV/us at 6 us, so the output_slow_hot row runs the deck for 7 us. The idle run lasts 4 us and measures from 2.5 us. The step run steps the load at 4.5 us. Its measurement refuses a step whose last 1.5 us moves by more than 2 mV/us, a span that holds three cell periods at the 0.1 mA rate of fast_hot, and with the step at 4 us that check refused tt (-2.7 mV/us) and fast_hot (-5.6 mV/us), where the start-up overshoot still faded until about 3 us. The step run ends 6 us after the step, the end of the ringing window. The ramp's first part is the 10 us supply ramp; its second part releases en over 200 ns and runs 4 us, to 14 us on the joined axis, which leaves a settled last microsecond at every corner (1.96 V crossed 11.8 to 12.3 us after the ramp's start). The restep run removes the load at 2.0 us, brings it back at 3.4 us and ends at 4.5 us. The en_toggle run takes en low at 3.75 us, once the output has settled at fast_hot, holds it low for 1 us, in which the precharge pulls the output down to vin, and runs on to 8 us, 3.25 us after en returns. These lengths were set from the figures of the clean-clone CI run on commit 9089be8.
